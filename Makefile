@@ -1,0 +1,62 @@
+# fujphasesizer build and checks
+
+PYTHON ?= python3
+VENV := .venv
+VENV_HDL21 := .venv-hdl21
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SIZING := designs/cml_interpolator.toml
+CONFIGS := signoff/cml_interpolator.toml signoff/cml_divider.toml
+
+.PHONY: all venv netlist layout size law test signoff clean
+
+all: netlist layout
+
+# Environments
+venv: $(VENV)/.ready $(VENV_HDL21)/.ready
+
+$(VENV)/.ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy==2.4.6 scipy==1.17.1 optuna==5.1.0 matplotlib==3.11.2 pytest==9.2.0
+	touch $@
+
+$(VENV_HDL21)/.ready:
+	$(PYTHON) -m venv $(VENV_HDL21)
+	$(VENV_HDL21)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+# Sizing and law
+size: $(VENV)/.ready
+	PYTHONPATH=src $(VENV)/bin/python -m fujphasesizer size --output $(SIZING)
+
+law: $(VENV)/.ready
+	PYTHONPATH=src $(VENV)/bin/python -m fujphasesizer law
+
+# Netlists
+netlist: build/netlist/cml_adder.spice build/netlist/bench_sizes.spice
+
+build/netlist/cml_adder.spice: generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py $(VENV_HDL21)/.ready
+	$(VENV_HDL21)/bin/python generators/cml_adder.py --sizing $(SIZING) --output $@
+
+build/netlist/bench_sizes.spice: generators/bench_sizes.py $(SIZING) src/fujphasesizer/equations.py $(VENV)/.ready
+	$(VENV)/bin/python generators/bench_sizes.py --sizing $(SIZING) --output $@
+
+# Layouts
+layout: build/gds/cml_adder.gds
+
+build/gds/cml_adder.gds: layout/cml_adder.py layout/draw.py $(SIZING) src/fujphasesizer/equations.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd sizing=$(SIZING) -rd output=$@ -r layout/cml_adder.py
+
+# Tests
+test: venv netlist
+	$(VENV)/bin/python -m pytest -q
+
+# Sign-off of every configuration
+signoff: venv netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""CML clock block sizing for IHP SG13G2."""

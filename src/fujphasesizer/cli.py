@@ -1,0 +1,70 @@
+"""Command line of fujphasesizer."""
+
+import argparse
+import pathlib
+import sys
+import tomllib
+
+from . import equations
+
+DEFAULT_SIZING = "designs/cml_interpolator.toml"
+DEFAULT_LIMITS = "signoff/cml_interpolator.limits.toml"
+
+
+def limit_of(limits_path, row, bound):
+    """A bound of a locked specification row."""
+    limits = tomllib.loads(pathlib.Path(limits_path).read_text())
+    for spec in limits.get("spec", []):
+        if spec.get("name") == row and bound in spec:
+            return float(spec[bound])
+    raise SystemExit(f"{limits_path}: no {bound} for row {row}")
+
+
+def corner_parameter(limits_path, name):
+    """An input condition shared by every corner."""
+    limits = tomllib.loads(pathlib.Path(limits_path).read_text())
+    values = {corner["params"][name] for corner in limits.get("corner", [])}
+    if len(values) != 1:
+        raise SystemExit(f"{limits_path}: corners disagree on {name}")
+    return float(values.pop())
+
+
+def command_law(arguments):
+    """Print the ideal law and the budgets."""
+    from . import phasor
+
+    inl_limit = limit_of(arguments.limits, "inl", "max")
+    frequency = corner_parameter(arguments.limits, "fin")
+    print(phasor.format_law_report(inl_limit_lsb=inl_limit, frequency_hz=frequency))
+
+
+def command_size(arguments):
+    """Write the first sizing from the equations."""
+    sizing = equations.first_sizing()
+    equations.write_sizing(sizing, arguments.output)
+    print(f"size: wrote {arguments.output}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fujphasesizer", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    law = commands.add_parser("law", help="ideal phase law, INL, DNL and quadrature budget")
+    law.add_argument("--limits", default=DEFAULT_LIMITS)
+    law.set_defaults(run=command_law)
+
+    size = commands.add_parser("size", help="first sizing from the design equations")
+    size.add_argument("--output", default=DEFAULT_SIZING)
+    size.set_defaults(run=command_size)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except equations.SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

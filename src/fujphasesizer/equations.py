@@ -1,0 +1,242 @@
+"""First sizing from the design equations."""
+
+import math
+import pathlib
+import tomllib
+from dataclasses import dataclass
+
+
+class SizingError(ValueError):
+    """A sizing file or value that cannot be used."""
+
+
+# Kit facts, IHP SG13G2 typical models
+RPPD_SHEET_OHM = 260.0
+RPPD_END_OHM_UM = 35.0
+RPPD_WIDTH_BIAS_UM = 0.006
+CMIM_FF_PER_UM2 = 1.5
+CMIM_LOW_FACTOR = 0.9
+MISMATCH_AVT_MV_UM = 3.9
+
+# Kit ranges, in um
+MOS_MIN_W_UM = 0.15
+MOS_MIN_L_UM = 0.13
+MOS_MAX_UM = 100.0
+RPPD_MIN_W_UM = 0.5
+RPPD_MIN_L_UM = 0.5
+CMIM_MIN_UM = 7.0
+CMIM_MAX_UM = 75.0
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Design targets of the weighted adder."""
+
+    unit_current_ua: float = 140.0
+    load_ohm: float = 375.0
+    load_width_um: float = 2.0
+    pair_length_um: float = 0.26
+    mismatch_dnl_budget_lsb: float = 0.1
+    # Behavioural estimate: 7.6 mV of pair offset spread adds 0.2 LSB of DNL
+    reference_offset_mv: float = 7.6
+    reference_offset_dnl_lsb: float = 0.2
+    pair_source_v: float = 0.335
+    cascode_vds_v: float = 0.15
+    cascode_vdsat_v: float = 0.13
+    tail_margin_v: float = 0.06
+    tail_length_um: float = 0.5
+    cascode_length_um: float = 0.13
+    # Square-law transconductance factor, a round estimate for sg13_lv_nmos at ss_cold
+    kprime_ua_per_v2: float = 300.0
+    finger_width_um: float = 5.0
+    bias_decap_pf: float = 1.0
+    # Widen the switch PMOS, whose source sits at vcas with its body at VDD
+    switch_pmos_w_um: float = 8.0
+    switch_nmos_w_um: float = 1.0
+
+
+def round_up(value, step):
+    """Round up to a multiple of step."""
+    return math.ceil(value / step - 1e-9) * step
+
+
+def rppd_length_um(resistance_ohm, width_um):
+    """Drawn length of an rppd body for a resistance."""
+    body_ohm = resistance_ohm - 2.0 * RPPD_END_OHM_UM / width_um
+    if body_ohm <= 0:
+        raise SizingError(f"rppd of {resistance_ohm:.0f} ohm is below the end resistance at w = {width_um} um")
+    length = body_ohm * (width_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM
+    return round(length, 2)
+
+
+def rppd_resistance_ohm(length_um, width_um, sheet_ohm=RPPD_SHEET_OHM):
+    """Resistance of a straight rppd."""
+    return sheet_ohm * length_um / (width_um + RPPD_WIDTH_BIAS_UM) + 2.0 * RPPD_END_OHM_UM / width_um
+
+
+def pair_offset_mv(width_um, length_um):
+    """Offset spread of a differential pair, one sigma."""
+    return math.sqrt(2.0) * MISMATCH_AVT_MV_UM / math.sqrt(width_um * length_um)
+
+
+def pair_width_um(targets):
+    """Pair width that keeps the mismatch share of DNL in budget."""
+    allowed_mv = targets.reference_offset_mv * targets.mismatch_dnl_budget_lsb / targets.reference_offset_dnl_lsb
+    area = 2.0 * (MISMATCH_AVT_MV_UM / allowed_mv) ** 2
+    return round_up(area / targets.pair_length_um, 0.1)
+
+
+def saturation_width_um(current_ua, length_um, vdsat_v, kprime_ua_per_v2):
+    """Square-law width for a saturation voltage."""
+    return 2.0 * current_ua * length_um / (kprime_ua_per_v2 * vdsat_v**2)
+
+
+def decap_side_um(capacitance_pf):
+    """Side of a square cap_cmim that holds its value at the low corner."""
+    density = CMIM_FF_PER_UM2 * CMIM_LOW_FACTOR
+    return float(round_up(math.sqrt(capacitance_pf * 1000.0 / density), 1.0))
+
+
+def fingers(width_um, finger_um):
+    """Finger count for a total width."""
+    return max(1, math.ceil(width_um / finger_um - 1e-9))
+
+
+def first_sizing(targets=Targets()):
+    """Sizes of the weighted adder from the targets."""
+    r0 = targets.load_ohm * 7.0 / 4.0
+
+    # Size the pairs for mismatch
+    pair_w = pair_width_um(targets)
+
+    # Size the tail for headroom
+    tail_vds = targets.pair_source_v - targets.cascode_vds_v
+    tail_vdsat = tail_vds - targets.tail_margin_v
+    tail_w = round_up(
+        saturation_width_um(targets.unit_current_ua, targets.tail_length_um, tail_vdsat, targets.kprime_ua_per_v2), 1.0
+    )
+
+    # Size the steering cascodes
+    cascode_w = round_up(
+        saturation_width_um(
+            targets.unit_current_ua, targets.cascode_length_um, targets.cascode_vdsat_v, targets.kprime_ua_per_v2
+        ),
+        1.0,
+    )
+
+    decap = decap_side_um(targets.bias_decap_pf)
+    return {
+        "adder": {
+            "unit_current_ua": targets.unit_current_ua,
+            "load_ohm": round(targets.load_ohm, 1),
+            "full_steer_swing_mv": round(7 * targets.unit_current_ua * targets.load_ohm / 1000.0, 1),
+            "pair_offset_mv": round(pair_offset_mv(pair_w, targets.pair_length_um), 2),
+            "tail_vdsat_mv": round(1000 * tail_vdsat, 1),
+        },
+        "adder.tail": device(tail_w, targets.tail_length_um, fingers(tail_w, targets.finger_width_um)),
+        "adder.cascode": device(cascode_w, targets.cascode_length_um, fingers(cascode_w, targets.finger_width_um)),
+        "adder.pair": device(pair_w, targets.pair_length_um, fingers(pair_w, targets.finger_width_um)),
+        "adder.load": {
+            "r0_ohm": round(r0, 1),
+            "w_um": targets.load_width_um,
+            "l_um": rppd_length_um(r0, targets.load_width_um),
+        },
+        "adder.switch_pmos": device(
+            targets.switch_pmos_w_um, MOS_MIN_L_UM, fingers(targets.switch_pmos_w_um, targets.finger_width_um)
+        ),
+        "adder.switch_nmos": device(
+            targets.switch_nmos_w_um, MOS_MIN_L_UM, fingers(targets.switch_nmos_w_um, targets.finger_width_um)
+        ),
+        "adder.decap": {"w_um": decap, "l_um": decap},
+    }
+
+
+def device(width_um, length_um, finger_count):
+    """A MOS size record."""
+    return {"w_um": round(float(width_um), 3), "l_um": round(float(length_um), 3), "ng": int(finger_count)}
+
+
+HEADER = """\
+# Sizing of the CML phase interpolator
+# Generated by `fujphasesizer size` (src/fujphasesizer/equations.py); do not edit by hand.
+"""
+
+
+def format_sizing(sizing):
+    """TOML text of a sizing record."""
+    lines = [HEADER]
+    for table, values in sizing.items():
+        lines.append(f"[{table}]")
+        for key, value in values.items():
+            lines.append(f"{key} = {value!r}" if not isinstance(value, str) else f'{key} = "{value}"')
+        lines.append("")
+    return "\n".join(lines)
+
+
+def write_sizing(sizing, path):
+    """Write a sizing file, keeping the old one if the text cannot be read back."""
+    path = pathlib.Path(path)
+    text = format_sizing(sizing)
+    check_sizing(tomllib.loads(text), str(path))
+    temporary = path.with_suffix(".tmp")
+    temporary.parent.mkdir(parents=True, exist_ok=True)
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+# Required keys and kit ranges
+MOS_TABLES = ["adder.tail", "adder.cascode", "adder.pair", "adder.switch_pmos", "adder.switch_nmos"]
+
+
+def lookup(sizing, dotted, source):
+    """Nested table of a sizing record."""
+    node = sizing
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise SizingError(f"{source}: missing table [{dotted}]")
+        node = node[part]
+    return node
+
+
+def number(table, key, dotted, source, low, high):
+    """A numeric value within a range."""
+    if key not in table:
+        raise SizingError(f"{source}: missing key {dotted}.{key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{source}: {dotted}.{key} = {value!r} is not a number")
+    if not low <= value <= high:
+        raise SizingError(f"{source}: {dotted}.{key} = {value} is outside the kit range {low} to {high}")
+    return value
+
+
+def check_sizing(sizing, source):
+    """Check every key that the generators and layouts read."""
+    for dotted in MOS_TABLES:
+        table = lookup(sizing, dotted, source)
+        width = number(table, "w_um", dotted, source, MOS_MIN_W_UM, MOS_MAX_UM)
+        number(table, "l_um", dotted, source, MOS_MIN_L_UM, 10.0)
+        count = number(table, "ng", dotted, source, 1, 64)
+        if int(count) != count:
+            raise SizingError(f"{source}: {dotted}.ng = {count} is not a whole number")
+        if width / count < MOS_MIN_W_UM:
+            raise SizingError(f"{source}: {dotted} fingers of {width / count:.3f} um are below {MOS_MIN_W_UM} um")
+    load = lookup(sizing, "adder.load", source)
+    number(load, "w_um", "adder.load", source, RPPD_MIN_W_UM, 20.0)
+    number(load, "l_um", "adder.load", source, RPPD_MIN_L_UM, 200.0)
+    decap = lookup(sizing, "adder.decap", source)
+    number(decap, "w_um", "adder.decap", source, CMIM_MIN_UM, CMIM_MAX_UM)
+    number(decap, "l_um", "adder.decap", source, CMIM_MIN_UM, CMIM_MAX_UM)
+    return sizing
+
+
+def read_sizing(path):
+    """Read and check a sizing file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: sizing file not found")
+    try:
+        sizing = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not readable as TOML ({error})") from error
+    return check_sizing(sizing, str(path))

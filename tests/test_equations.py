@@ -1,0 +1,98 @@
+"""Design equations and the sizing file."""
+
+import math
+
+import pytest
+
+from fujphasesizer import equations
+from fujphasesizer.equations import SizingError
+
+
+def test_load_resistor_by_hand():
+    # R0 = 7/4 of 375 ohm; body (656.25 - 35) ohm at 260 ohm per square on 2.006 um
+    sizing = equations.first_sizing()
+    assert sizing["adder.load"]["r0_ohm"] == pytest.approx(656.2, abs=0.1)
+    assert sizing["adder.load"]["l_um"] == pytest.approx(621.25 * 2.006 / 260.0, abs=0.01)
+    assert equations.rppd_resistance_ohm(4.79, 2.0) == pytest.approx(655.8, abs=0.5)
+
+
+def test_rppd_below_end_resistance_fails():
+    with pytest.raises(SizingError, match="end resistance"):
+        equations.rppd_length_um(30.0, 2.0)
+
+
+def test_pair_offset_matches_architecture():
+    # 4/0.13 um pair: 3.9 mV um / sqrt(0.52 um2) times sqrt(2)
+    assert equations.pair_offset_mv(4.0, 0.13) == pytest.approx(7.65, abs=0.01)
+    width = equations.pair_width_um(equations.Targets())
+    assert equations.pair_offset_mv(width, 0.26) <= 3.8
+    assert equations.pair_offset_mv(width - 0.1, 0.26) > 3.8
+
+
+def test_tail_and_decap_by_hand():
+    # W = 2 I L / (k' Vdsat^2) = 2 * 140 * 0.5 / (300 * 0.125^2) = 29.9 um
+    assert equations.saturation_width_um(140.0, 0.5, 0.125, 300.0) == pytest.approx(29.87, abs=0.01)
+    assert equations.first_sizing()["adder.tail"]["w_um"] == 30.0
+    side = equations.decap_side_um(1.0)
+    assert side**2 * 1.5e-3 * 0.9 >= 1.0
+    assert (side - 1) ** 2 * 1.5e-3 * 0.9 < 1.0
+
+
+def test_sizing_round_trip(tmp_path):
+    path = tmp_path / "sizing.toml"
+    equations.write_sizing(equations.first_sizing(), path)
+    sizing = equations.read_sizing(path)
+    assert sizing["adder"]["tail"]["ng"] == 6
+    assert path.read_text().startswith("# Sizing")
+
+
+def write_changed(tmp_path, old, new):
+    path = tmp_path / "sizing.toml"
+    text = equations.format_sizing(equations.first_sizing())
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("[adder.pair]\nw_um = 8.2", "[adder.pair]\nw_um = 0.149", "adder.pair.w_um = 0.149 is outside"),
+        ("[adder.pair]\nw_um = 8.2\nl_um = 0.26", "[adder.pair]\nw_um = 8.2\nl_um = 0.129", "adder.pair.l_um = 0.129 is outside"),
+        ("[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 4.79", "[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 0.49", "adder.load.l_um = 0.49"),
+        ("[adder.decap]\nw_um = 28.0", "[adder.decap]\nw_um = 75.5", "adder.decap.w_um = 75.5"),
+        ("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
+        ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 6", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
+        ("[adder.cascode]", "[adder.other]", "missing table \\[adder.cascode\\]"),
+        ("ng = 2\n", "", "missing key adder.cascode.ng"),
+    ],
+)
+def test_bad_sizing_names_the_key(tmp_path, old, new, message):
+    path = write_changed(tmp_path, old, new)
+    with pytest.raises(SizingError, match=message):
+        equations.read_sizing(path)
+
+
+def test_sizes_just_inside_the_kit_range_pass(tmp_path):
+    path = write_changed(tmp_path, "[adder.pair]\nw_um = 8.2", "[adder.pair]\nw_um = 0.3")
+    assert equations.read_sizing(path)["adder"]["pair"]["w_um"] == 0.3
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(SizingError, match="not found"):
+        equations.read_sizing(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[adder\nw_um = 1\n")
+    with pytest.raises(SizingError, match="not readable as TOML"):
+        equations.read_sizing(garbled)
+
+
+def test_failed_write_keeps_the_old_file(tmp_path):
+    path = tmp_path / "sizing.toml"
+    equations.write_sizing(equations.first_sizing(), path)
+    before = path.read_text()
+    broken = equations.first_sizing()
+    broken["adder.pair"]["w_um"] = math.nan
+    with pytest.raises(SizingError):
+        equations.write_sizing(broken, path)
+    assert path.read_text() == before

@@ -1,0 +1,65 @@
+# fujphasesizer
+
+fujphasesizer sizes current-mode-logic (CML) clock blocks on IHP SG13G2 at 1.2 V and carries them through layout and sign-off. Its block is a 5-bit CML phase interpolator. It takes the quadrature phases I, Ibar, Q and Qbar of a 2 GHz clock and returns one differential clock whose phase is set by a 5-bit code in 28 steps of 360/28 degrees. A CML divide-by-two makes I and Q from a 4 GHz master clock and is sized with it.
+
+The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing.
+
+## What is built
+
+| Part | Source | State |
+|---|---|---|
+| Ideal phase law and quadrature budget | src/fujphasesizer/phasor.py | built |
+| Phase figures (DNL, INL, corner pairs, swing, supply) | src/fujphasesizer/metrics.py | built |
+| First sizing from the design equations | src/fujphasesizer/equations.py, designs/cml_interpolator.toml | built |
+| Weighted adder netlist | generators/cml_adder.py | built |
+| Weighted adder layout | layout/cml_adder.py | built |
+| Weighted adder testbench | benches/adder.sp, benches/adder_post.py | built |
+| Quadrant selectors, output buffer, bias, whole interpolator | | not built |
+| Divider | | not built |
+
+signoff/pending lists every row and part that is not met or not built yet.
+
+## Running it
+
+You need the machine's EDA tools on PATH (ngspice 45, KLayout with its Python module, Magic, Netgen) and the IHP SG13G2 kit under $PDK_ROOT. You also need `signoff`, the sign-off command that judges the layouts, extractions and benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+Run the main job, which builds every netlist and layout from designs/ and runs `signoff run` on every configuration:
+
+```
+make signoff
+```
+
+Run the tests:
+
+```
+make test
+```
+
+Both commands create the two Python environments when they are missing. The main package runs in .venv with NumPy, SciPy, Optuna, Matplotlib and pytest. Hdl21 and ihp-hdl21 live in .venv-hdl21, because their pinned dependencies conflict with current NumPy and pydantic. The generators run there as separate processes.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| make law | prints the ideal law of all 32 codes, its INL and DNL, and the quadrature budget |
+| make size | writes designs/cml_interpolator.toml from the design equations |
+| make netlist | writes build/netlist/ from the sizing file |
+| make layout | writes build/gds/ from the sizing file with KLayout |
+
+## Working on a bench
+
+`signoff sim signoff/cml_interpolator.toml adder --schematic --corner tt` runs one bench on the schematic netlist and prints its figures. Leave out `--schematic` to run it on the extracted netlist. The run folders are under build/signoff/.
+
+## Repository layout
+
+| Folder | Contents |
+|---|---|
+| src/fujphasesizer/ | the Python package |
+| generators/ | Hdl21 netlist generators |
+| layout/ | klayout.db scripts, one per cell, and the drawing helpers |
+| benches/ | ngspice testbenches and their post scripts |
+| designs/ | sizing files written by the tool |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design review |
+| runs/ | short reports of characterisation runs |
+| tests/ | pytest tests, with inputs in tests/cases/ |
