@@ -60,7 +60,7 @@ def write_changed(tmp_path, old, new):
         ("[adder.pair]\nw_um = 8.2", "[adder.pair]\nw_um = 0.149", "adder.pair.w_um = 0.149 is outside"),
         ("[adder.pair]\nw_um = 8.2\nl_um = 0.26", "[adder.pair]\nw_um = 8.2\nl_um = 0.129", "adder.pair.l_um = 0.129 is outside"),
         ("[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 4.79", "[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 0.49", "adder.load.l_um = 0.49"),
-        ("[adder.decap]\nw_um = 28.0", "[adder.decap]\nw_um = 75.5", "adder.decap.w_um = 75.5"),
+        ("[adder.decap_vcas]\nw_um = 63.0", "[adder.decap_vcas]\nw_um = 75.5", "adder.decap_vcas.w_um = 75.5"),
         ("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
         ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 6", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
         ("[adder.cascode]", "[adder.other]", "missing table \\[adder.cascode\\]"),
@@ -96,3 +96,10 @@ def test_failed_write_keeps_the_old_file(tmp_path):
     with pytest.raises(SizingError):
         equations.write_sizing(broken, path)
     assert path.read_text() == before
+
+
+def test_cascode_decap_by_hand():
+    # 2.7 pF at 1.35 fF/um2 on a 32 um high plate needs 62.5 um
+    assert equations.decap_width_um(2.7, 32.0) == 63.0
+    record = equations.first_sizing()["adder.decap_vcas"]
+    assert record["w_um"] * record["l_um"] * 1.5e-3 * 0.9 >= 2.7

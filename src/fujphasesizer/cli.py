@@ -11,21 +11,37 @@ DEFAULT_SIZING = "designs/cml_interpolator.toml"
 DEFAULT_LIMITS = "signoff/cml_interpolator.limits.toml"
 
 
+def read_limits(limits_path):
+    """The locked limits file."""
+    path = pathlib.Path(limits_path)
+    if not path.is_file():
+        raise SystemExit(f"{limits_path}: limits file not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"{limits_path}: not readable as TOML ({error})") from error
+
+
 def limit_of(limits_path, row, bound):
     """A bound of a locked specification row."""
-    limits = tomllib.loads(pathlib.Path(limits_path).read_text())
+    limits = read_limits(limits_path)
     for spec in limits.get("spec", []):
         if spec.get("name") == row and bound in spec:
             return float(spec[bound])
     raise SystemExit(f"{limits_path}: no {bound} for row {row}")
 
 
-def corner_parameter(limits_path, name):
-    """An input condition shared by every corner."""
-    limits = tomllib.loads(pathlib.Path(limits_path).read_text())
-    values = {corner["params"][name] for corner in limits.get("corner", [])}
-    if len(values) != 1:
-        raise SystemExit(f"{limits_path}: corners disagree on {name}")
+def corner_parameter(limits_path, name, corner_name=None):
+    """An input condition of one corner, or the one that every corner shares."""
+    limits = read_limits(limits_path)
+    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
+    if corner_name is not None:
+        if corner_name not in corners:
+            raise SystemExit(f"{limits_path}: unknown corner {corner_name}; the corners are {', '.join(corners)}")
+        corners = {corner_name: corners[corner_name]}
+    values = {corner.get("params", {}).get(name) for corner in corners.values()}
+    if len(values) != 1 or None in values:
+        raise SystemExit(f"{limits_path}: the corners do not share one value of {name}")
     return float(values.pop())
 
 
@@ -34,7 +50,7 @@ def command_law(arguments):
     from . import phasor
 
     inl_limit = limit_of(arguments.limits, "inl", "max")
-    frequency = corner_parameter(arguments.limits, "fin")
+    frequency = corner_parameter(arguments.limits, "fin", arguments.corner)
     print(phasor.format_law_report(inl_limit_lsb=inl_limit, frequency_hz=frequency))
 
 
@@ -51,6 +67,7 @@ def main(argv=None):
 
     law = commands.add_parser("law", help="ideal phase law, INL, DNL and quadrature budget")
     law.add_argument("--limits", default=DEFAULT_LIMITS)
+    law.add_argument("--corner", help="take the input frequency of this corner")
     law.set_defaults(run=command_law)
 
     size = commands.add_parser("size", help="first sizing from the design equations")

@@ -49,9 +49,11 @@ class Targets:
     # Square-law transconductance factor, a round estimate for sg13_lv_nmos at ss_cold
     kprime_ua_per_v2: float = 300.0
     finger_width_um: float = 5.0
-    bias_decap_pf: float = 1.0
-    # Widen the switch PMOS, whose source sits at vcas with its body at VDD
-    switch_pmos_w_um: float = 8.0
+    tail_decap_pf: float = 1.0
+    # Hold vcas against the gate charge of seven cascodes switching at once
+    cascode_decap_pf: float = 2.7
+    cascode_decap_height_um: float = 32.0
+    switch_pmos_w_um: float = 4.0
     switch_nmos_w_um: float = 1.0
 
 
@@ -97,6 +99,12 @@ def decap_side_um(capacitance_pf):
     return float(round_up(math.sqrt(capacitance_pf * 1000.0 / density), 1.0))
 
 
+def decap_width_um(capacitance_pf, height_um):
+    """Width of a cap_cmim of given height that holds its value at the low corner."""
+    density = CMIM_FF_PER_UM2 * CMIM_LOW_FACTOR
+    return float(round_up(capacitance_pf * 1000.0 / density / height_um, 1.0))
+
+
 def fingers(width_um, finger_um):
     """Finger count for a total width."""
     return max(1, math.ceil(width_um / finger_um - 1e-9))
@@ -124,7 +132,8 @@ def first_sizing(targets=Targets()):
         1.0,
     )
 
-    decap = decap_side_um(targets.bias_decap_pf)
+    tail_decap = decap_side_um(targets.tail_decap_pf)
+    cascode_decap = decap_width_um(targets.cascode_decap_pf, targets.cascode_decap_height_um)
     return {
         "adder": {
             "unit_current_ua": targets.unit_current_ua,
@@ -147,7 +156,8 @@ def first_sizing(targets=Targets()):
         "adder.switch_nmos": device(
             targets.switch_nmos_w_um, MOS_MIN_L_UM, fingers(targets.switch_nmos_w_um, targets.finger_width_um)
         ),
-        "adder.decap": {"w_um": decap, "l_um": decap},
+        "adder.decap_vtail": {"w_um": tail_decap, "l_um": tail_decap},
+        "adder.decap_vcas": {"w_um": cascode_decap, "l_um": targets.cascode_decap_height_um},
     }
 
 
@@ -224,9 +234,10 @@ def check_sizing(sizing, source):
     load = lookup(sizing, "adder.load", source)
     number(load, "w_um", "adder.load", source, RPPD_MIN_W_UM, 20.0)
     number(load, "l_um", "adder.load", source, RPPD_MIN_L_UM, 200.0)
-    decap = lookup(sizing, "adder.decap", source)
-    number(decap, "w_um", "adder.decap", source, CMIM_MIN_UM, CMIM_MAX_UM)
-    number(decap, "l_um", "adder.decap", source, CMIM_MIN_UM, CMIM_MAX_UM)
+    for dotted in ("adder.decap_vtail", "adder.decap_vcas"):
+        decap = lookup(sizing, dotted, source)
+        number(decap, "w_um", dotted, source, CMIM_MIN_UM, CMIM_MAX_UM)
+        number(decap, "l_um", dotted, source, CMIM_MIN_UM, CMIM_MAX_UM)
     return sizing
 
 
