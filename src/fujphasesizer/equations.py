@@ -53,8 +53,13 @@ class Targets:
     # Hold vcas against the gate charge of seven cascodes switching at once
     cascode_decap_pf: float = 2.7
     cascode_decap_height_um: float = 32.0
-    switch_pmos_w_um: float = 4.0
+    # Pull the incoming cascode gate up fast and the outgoing one down slowly,
+    # so that the tail current always has a path while the code changes
+    switch_pmos_w_um: float = 8.0
     switch_nmos_w_um: float = 1.0
+    switch_nmos_l_um: float = 0.5
+    inverter_pmos_w_um: float = 2.0
+    inverter_nmos_w_um: float = 1.0
 
 
 def round_up(value, step):
@@ -154,8 +159,10 @@ def first_sizing(targets=Targets()):
             targets.switch_pmos_w_um, MOS_MIN_L_UM, fingers(targets.switch_pmos_w_um, targets.finger_width_um)
         ),
         "adder.switch_nmos": device(
-            targets.switch_nmos_w_um, MOS_MIN_L_UM, fingers(targets.switch_nmos_w_um, targets.finger_width_um)
+            targets.switch_nmos_w_um, targets.switch_nmos_l_um, fingers(targets.switch_nmos_w_um, targets.finger_width_um)
         ),
+        "adder.inverter_pmos": device(targets.inverter_pmos_w_um, MOS_MIN_L_UM, 1),
+        "adder.inverter_nmos": device(targets.inverter_nmos_w_um, MOS_MIN_L_UM, 1),
         "adder.decap_vtail": {"w_um": tail_decap, "l_um": tail_decap},
         "adder.decap_vcas": {"w_um": cascode_decap, "l_um": targets.cascode_decap_height_um},
     }
@@ -195,7 +202,10 @@ def write_sizing(sizing, path):
 
 
 # Required keys and kit ranges
-MOS_TABLES = ["adder.tail", "adder.cascode", "adder.pair", "adder.switch_pmos", "adder.switch_nmos"]
+MOS_TABLES = [
+    "adder.tail", "adder.cascode", "adder.pair",
+    "adder.switch_pmos", "adder.switch_nmos", "adder.inverter_pmos", "adder.inverter_nmos",
+]
 
 
 def lookup(sizing, dotted, source):
