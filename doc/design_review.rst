@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R4
      - Code steps collapse the cascode bias. At the code 4 to 3 step all seven slices swap cascodes and pull a 20 fF net from 0.87 V to about 0.22 V.
      - breaks dnl, inl, swing
-     - 1.1 pF of cap_cmim (28 by 28 um) on vtail and on vcas inside cml_adder.
+     - cap_cmim on both bias nets inside cml_adder, 28 by 28 um (1.06 pF at the low corner) on vtail and 63 by 32 um (2.7 pF) on vcas. vcas carries more, because the extracted gate charge of the cascodes was two to three times the planned 7 fC (R20).
      - tests/test_generators.py checks both capacitors. The dwell comparison of R16 on the whole interpolator is not run yet.
      - open
    * - R5
@@ -55,7 +55,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - CI was budgeted against 120 minutes, not 60.
      - breaks the CI time limit
      - CI prints the time of each step and the CPU time of the adder bench at ss_cold.
-     - .ci/run prints both. A CI run pinned to two cores has not been made.
+     - .ci/run prints both. The extracted adder bench alone takes 80 to 89 s of CPU at ss_cold (runs/adder.md), against a budget of 45 s for the whole phase bench, so the budget does not hold yet. A CI run pinned to two cores has not been made.
      - open
    * - R8
      - The pending list did not fit the order of work, so a spec fault could land before its row passes, and a row ROW* hides a schematic regression.
@@ -91,7 +91,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - Raising the adder swing alone does not close R2. DNL is worst cold and swing is worst hot.
      - breaks swing or dnl
      - Output buffer in the block, adder pair degeneration as a sizer knob.
-     - The adder alone gives 140 to 191 mV (runs/adder.md). The buffer is not built yet.
+     - The adder alone gives 143 to 193 mV on the schematic and 112 to 150 mV extracted (runs/adder.md). The buffer is not built yet.
      - open
    * - R14
      - A load cut is weaker than planned, because the rppd model keeps its end resistance and the kit's minimum length is 0.5 um.
@@ -109,23 +109,29 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - Decoupled bias nets recover slowly, so the one-period bench may compare two unsettled states.
      - breaks corner_pair
      - The CI bench is checked against a 20 ns dwell per code at ss_cold.
-     - On the adder alone at ss_cold the one-period bench and the 20 ns dwell differ by at most 0.026 LSB (runs/adder.md). The whole interpolator is not built yet.
+     - On the extracted adder alone at ss_cold the one-period bench and the 20 ns dwell differ by 0.065 LSB at code 5 (runs/adder.md), which misses the 0.05 LSB criterion (R20). The whole interpolator is not built yet.
      - open
    * - R17
      - A 5 ps tran step also caps the internal step at 5 ps, which doubles the bench time.
      - breaks the CI time limit
-     - The bench gives an explicit maximum step. A 20 ps cap moved code 7 of the adder by 0.025 LSB against a 1 ps cap at tt, which misses the 0.02 LSB target, so the bench caps the step at 10 ps (0.007 LSB) at no measurable cost in CPU time.
-     - runs/adder.md. The run on the extracted whole interpolator is not made yet.
+     - The bench gives an explicit maximum step. On the extracted adder at tt a 20 ps cap moved code 7 by 0.0204 LSB against a 2 ps cap, which misses the 0.02 LSB target, so the bench caps the step at 10 ps (0.0059 LSB). That costs about a third more CPU time than 20 ps.
+     - runs/adder.md for the adder. The run on the extracted whole interpolator is not made yet.
      - open
    * - R18
      - The divider is signed off into 30 fF, but the passive selector makes it drive the adder's gates through its own output resistance. A 750 ohm divider output in series with the selector raises the adder input time constant from about 90 to 190 ps and drops the 2 GHz swing at the adder, so each block can pass its rows while the pair fails.
      - breaks swing and dnl of the pair
      - Before the whole interpolator is laid out, the integration bench (divider driving the interpolator) runs at every corner and fails CI on the locked DNL, INL and swing limits. The divider bench loads each output with the interpolator's input network instead of a bare 30 fF.
-     - The adder sweep in runs/adder.md shows the effect on the adder alone: raising the stand-in resistance from 400 to 800 ohm at ff_hot drops the worst-code swing from 140 to 78 mV. The integration bench is not built yet.
+     - The adder sweep in runs/adder.md shows the effect on the adder alone: raising the stand-in resistance from 400 to 800 ohm at ff_hot drops the worst-code swing from 143 to 80 mV. The integration bench is not built yet.
      - open
    * - R19
      - The AC-coupled clock lets the divider lose its initialised state before the clock starts. With a static clock and the coupling settled, both clock-pair gates sit at the re-bias level, so the tracking and latching pairs of each latch carry half the tail current and the two latches form a free-running ring once init is released. I and Q then lock in either of two phases 180 degrees apart, and divider.running and divider.quadrature_deg accept both.
      - breaks start
      - The clock reaches the clock pairs through a DC level shift (a resistor drop bypassed by cap_cmim), so that a static clock holds the latches. The divider bench also requires the same I polarity against the clock for several waits between init release and clock start.
      - The divider bench, not built yet. The locked start rows stay pending until then.
+     - open
+   * - R20
+     - The switch and bias plan for the cascode gates did not hold after extraction. With the switch PMOS body at VDD and its source at vcas, the PMOS barely turned on, and with 1.1 pF on vcas the net fell by up to 150 mV when the codes stepped every nanosecond. At ss_cold the bit-2 cascodes then left the tails without a path for about 0.5 ns after the code 4 to 3 step, and the window's supply current fell to 0.46 mA.
+     - breaks dnl, swing, supply_current
+     - The vcas-side switch PMOS sits in its own n-well on vcas and is 8/0.13 um, its pull-down is 1/0.5 um, so the incoming cascode turns on before the outgoing one turns off, and vcas carries 2.7 pF. The tail current still falls by about 11 % over the eight codes of the CI form at tt, because the bench's 140 uA replica restores vcas more slowly than the codes step. The bias generator therefore needs a vcas output that replaces the switching charge within one code window.
+     - Extracted adder figures in runs/adder.md. The bias generator and the dwell comparison of the whole interpolator are not built yet.
      - open

@@ -19,8 +19,16 @@ class CodeTableError(ValueError):
 
 
 # Result records
+class Figures:
+    """Figures that print under a bench prefix."""
+
+    def as_dict(self, prefix):
+        """Figures under their printed names."""
+        return {f"{prefix}.{name}": value for name, value in asdict(self).items()}
+
+
 @dataclass(frozen=True)
-class PhaseFigures:
+class PhaseFigures(Figures):
     """Phase figures of the whole interpolator."""
 
     dnl_lsb: float
@@ -32,11 +40,11 @@ class PhaseFigures:
 
     def as_dict(self, prefix="phase"):
         """Figures under their printed names."""
-        return {f"{prefix}.{name}": value for name, value in asdict(self).items()}
+        return super().as_dict(prefix)
 
 
 @dataclass(frozen=True)
-class QuadrantFigures:
+class QuadrantFigures(Figures):
     """Phase figures of quadrant 0 alone."""
 
     dnl_lsb: float
@@ -44,10 +52,6 @@ class QuadrantFigures:
     swing_mvpp: float
     supply_ma: float
     missing_codes: int
-
-    def as_dict(self, prefix):
-        """Figures under their printed names."""
-        return {f"{prefix}.{name}": value for name, value in asdict(self).items()}
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,33 @@
+"""Generator command line."""
+
+import argparse
+import pathlib
+import sys
+
+from .equations import SizingError, read_sizing
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+DEFAULT_SIZING = ROOT / "designs" / "cml_interpolator.toml"
+
+
+def run(name, description, default_output, text_of):
+    """Read the sizing file and write text_of(sizing) through a temporary file."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--sizing", default=str(DEFAULT_SIZING))
+    parser.add_argument("--output", default=str(ROOT / default_output))
+    arguments = parser.parse_args()
+
+    try:
+        text = text_of(read_sizing(arguments.sizing))
+    except SizingError as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Replace the old file only once the new one is complete
+    output = pathlib.Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(output)
+    print(f"{name}: wrote {output}")
+    return 0
