@@ -26,7 +26,7 @@ def build(sizing):
     """The weighted adder module for a sizing record."""
     adder = sizing["adder"]
     tail_size, cascode_size, pair_size = mos(adder["tail"]), mos(adder["cascode"]), mos(adder["pair"])
-    pmos_size, nmos_size = mos(adder["switch_pmos"]), mos(adder["switch_nmos"])
+    switch_pmos, switch_nmos = mos(adder["switch_pmos"]), mos(adder["switch_nmos"])
     inverter_pmos, inverter_nmos = mos(adder["inverter_pmos"]), mos(adder["inverter_nmos"])
     load_size = IhpResParams(w=adder["load"]["w_um"] * UM, l=adder["load"]["l_um"] * UM)
     tail_decap = IhpCapParams(w=adder["decap_vtail"]["w_um"] * UM, l=adder["decap_vtail"]["l_um"] * UM)
@@ -54,10 +54,10 @@ def build(sizing):
         selb = h.Signal()
         mpinv = LV_PMOS(inverter_pmos)(d=selb, g=sel, s=VDD, b=VDD)
         mninv = LV_NMOS(inverter_nmos)(d=selb, g=sel, s=VSS, b=VSS)
-        mp1 = LV_PMOS(pmos_size)(d=steer1, g=selb, s=vcas, b=vcas)
-        mn1 = LV_NMOS(nmos_size)(d=steer1, g=selb, s=VSS, b=VSS)
-        mp2 = LV_PMOS(pmos_size)(d=steer2, g=sel, s=vcas, b=vcas)
-        mn2 = LV_NMOS(nmos_size)(d=steer2, g=sel, s=VSS, b=VSS)
+        mp1 = LV_PMOS(switch_pmos)(d=steer1, g=selb, s=vcas, b=vcas)
+        mn1 = LV_NMOS(switch_nmos)(d=steer1, g=selb, s=VSS, b=VSS)
+        mp2 = LV_PMOS(switch_pmos)(d=steer2, g=sel, s=vcas, b=vcas)
+        mn2 = LV_NMOS(switch_nmos)(d=steer2, g=sel, s=VSS, b=VSS)
 
     # Top level
     top = h.Module(name="cml_adder")
