@@ -34,10 +34,10 @@ law: $(VENV)/.ready
 # Netlists
 netlist: build/netlist/cml_adder.spice build/netlist/bench_sizes.spice
 
-build/netlist/cml_adder.spice: generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py $(VENV_HDL21)/.ready
+build/netlist/cml_adder.spice: generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV_HDL21)/.ready
 	$(VENV_HDL21)/bin/python generators/cml_adder.py --sizing $(SIZING) --output $@
 
-build/netlist/bench_sizes.spice: generators/bench_sizes.py $(SIZING) src/fujphasesizer/equations.py $(VENV)/.ready
+build/netlist/bench_sizes.spice: generators/bench_sizes.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV)/.ready
 	$(VENV)/bin/python generators/bench_sizes.py --sizing $(SIZING) --output $@
 
 # Layouts

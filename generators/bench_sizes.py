@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from fujphasesizer import generate  # noqa: E402
 
 # Sizes that the benches' bias replicas copy
-DEVICES = {"tail": "adder.tail", "cascode": "adder.cascode"}
+DEVICES = ("tail", "cascode")
 
 
 def parameter_lines(sizing):
