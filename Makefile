@@ -14,9 +14,10 @@ all: netlist layout
 # Environments
 venv: $(VENV)/.ready $(VENV_HDL21)/.ready
 
+# Install the package itself, so that its pins in pyproject.toml are the only ones
 $(VENV)/.ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy==2.4.6 scipy==1.17.1 optuna==5.1.0 matplotlib==3.11.2 pytest==9.2.0
+	$(VENV)/bin/pip install --quiet --editable ".[test]"
 	touch $@
 
 $(VENV_HDL21)/.ready:
@@ -26,10 +27,10 @@ $(VENV_HDL21)/.ready:
 
 # Sizing and law
 size: $(VENV)/.ready
-	PYTHONPATH=src $(VENV)/bin/python -m fujphasesizer size --output $(SIZING)
+	$(VENV)/bin/fujphasesizer size --output $(SIZING)
 
 law: $(VENV)/.ready
-	PYTHONPATH=src $(VENV)/bin/python -m fujphasesizer law
+	$(VENV)/bin/fujphasesizer law
 
 # Netlists
 netlist: build/netlist/cml_adder.spice build/netlist/bench_sizes.spice

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from fujphasesizer import metrics, phasor
+from fujphasesizer import codemap, metrics, phasor
 
 CASES = Path(__file__).resolve().parent / "cases" / "metrics"
-LSB = phasor.LSB_DEG
+LSB = codemap.LSB_DEG
 
 
 def ideal_phases(offset_deg=0.0):
@@ -18,7 +18,7 @@ def ideal_phases(offset_deg=0.0):
 
 def linear_phases(offset_deg=123.0):
     """Exact positions shifted by a block delay."""
-    return [(entry.position * LSB + offset_deg) % 360.0 for entry in phasor.CODE_MAP]
+    return [(entry.position * LSB + offset_deg) % 360.0 for entry in codemap.CODE_MAP]
 
 
 def flat_inputs(phases, swing=400.0, supply=2.0):
@@ -48,7 +48,7 @@ def test_ideal_law_with_block_delay(offset):
 
 def test_corner_pair_across_zero():
     phases = linear_phases(0.0)
-    first, second = phasor.CORNER_PAIRS[0]
+    first, second = codemap.CORNER_PAIRS[0]
     phases[first], phases[second] = 359.6, 0.3
     figures = flat_inputs(phases)
     assert figures.corner_pair_lsb == pytest.approx(0.7 / LSB)
@@ -76,7 +76,7 @@ def test_inl_either_side_of_limit():
     for amplitude in (0.76, 0.74):
         phases = [
             phase + amplitude * LSB * math.sin(2 * math.pi * entry.position / 28)
-            for phase, entry in zip(linear_phases(), phasor.CODE_MAP)
+            for phase, entry in zip(linear_phases(), codemap.CODE_MAP)
         ]
         figures = flat_inputs(phases)
         assert figures.inl_lsb == pytest.approx(amplitude)
@@ -86,7 +86,7 @@ def test_inl_either_side_of_limit():
 def test_corner_pair_either_side_of_limit():
     for difference in (0.26, 0.24):
         phases = linear_phases()
-        phases[phasor.CORNER_PAIRS[2][1]] += difference * LSB
+        phases[codemap.CORNER_PAIRS[2][1]] += difference * LSB
         assert flat_inputs(phases).corner_pair_lsb == pytest.approx(difference)
 
 
@@ -124,7 +124,7 @@ def test_missing_code_reads_14_lsb():
     phases[3] = None
     deviations = metrics.position_deviations_lsb(phases)
     figures = flat_inputs(phases)
-    assert deviations[phasor.CODE_MAP[3].position] == 14.0
+    assert deviations[codemap.CODE_MAP[3].position] == 14.0
     assert figures.missing_codes == 1
     assert figures.dnl_lsb > 13.0
     assert figures.corner_pair_lsb == pytest.approx(0.0, abs=1e-9)
@@ -132,7 +132,7 @@ def test_missing_code_reads_14_lsb():
 
 def test_missing_corner_code():
     phases = ideal_phases(300.0)
-    first, second = phasor.CORNER_PAIRS[1]
+    first, second = codemap.CORNER_PAIRS[1]
     phases[second] = None
     figures = flat_inputs(phases)
     assert figures.corner_pair_lsb == 14.0
@@ -141,7 +141,7 @@ def test_missing_corner_code():
 
 def test_missing_reference_code_uses_pair():
     phases = ideal_phases(300.0)
-    phases[phasor.CORNER_PAIRS[0][0]] = None
+    phases[codemap.CORNER_PAIRS[0][0]] = None
     deviations = metrics.position_deviations_lsb(phases)
     clean = metrics.position_deviations_lsb(ideal_phases(300.0))
     assert deviations[0] == 14.0
@@ -150,7 +150,7 @@ def test_missing_reference_code_uses_pair():
 
 def test_missing_reference_pair():
     phases = ideal_phases(300.0)
-    for index in phasor.CORNER_PAIRS[0]:
+    for index in codemap.CORNER_PAIRS[0]:
         phases[index] = None
     figures = flat_inputs(phases)
     assert list(metrics.position_deviations_lsb(phases)) == [14.0] * 28

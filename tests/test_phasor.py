@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fujphasesizer import metrics, phasor
+from fujphasesizer import codemap, metrics, phasor
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,40 +24,22 @@ INL_LIMIT = locked_max("cml_interpolator.limits.toml", "inl")
 DNL_LIMIT = locked_max("cml_interpolator.limits.toml", "dnl")
 
 
-# Code map
+# Law
 def test_code_3_matches_hand_calculation():
     hand = math.degrees(math.atan(4.0 / 3.0))
     assert phasor.law_phases_deg()[3] == pytest.approx(hand, abs=1e-9)
     assert round(hand, 3) == 53.130
 
 
-def test_code_map_fields():
-    assert len(phasor.CODE_MAP) == 32
-    for entry in phasor.CODE_MAP:
-        assert entry.index == 16 * entry.sel4 + 8 * entry.sel3 + entry.code
-    assert (phasor.CODE_MAP[3].clk1, phasor.CODE_MAP[3].clk2, phasor.CODE_MAP[3].position) == ("I", "Q", 4)
-    assert (phasor.CODE_MAP[11].clk1, phasor.CODE_MAP[11].clk2, phasor.CODE_MAP[11].position) == ("Ibar", "Q", 10)
-    assert (phasor.CODE_MAP[27].clk1, phasor.CODE_MAP[27].clk2, phasor.CODE_MAP[27].position) == ("Ibar", "Qbar", 18)
-    assert (phasor.CODE_MAP[23].clk1, phasor.CODE_MAP[23].clk2, phasor.CODE_MAP[23].position) == ("I", "Qbar", 0)
-
-
-def test_positions_and_corner_pairs():
-    positions = {entry.position for entry in phasor.CODE_MAP}
-    assert positions == set(range(28))
-    assert len(phasor.CORNER_PAIRS) == 4
-    for (first, second), position in zip(phasor.CORNER_PAIRS, (0, 7, 14, 21)):
-        assert phasor.CODE_MAP[first].position == phasor.CODE_MAP[second].position == position
-
-
 def test_code_phases_sit_on_their_quadrant():
-    for entry, phase in zip(phasor.CODE_MAP, phasor.law_phases_deg()):
+    for entry, phase in zip(codemap.CODE_MAP, phasor.law_phases_deg()):
         assert 0.0 <= phase < 360.0
         assert abs(metrics.deviation_lsb(phase, 0.0, entry.position)) < 0.31
 
 
 # Step
 def test_step_size():
-    assert phasor.LSB_DEG == pytest.approx(12.857, abs=5e-4)
+    assert codemap.LSB_DEG == pytest.approx(12.857, abs=5e-4)
     assert phasor.step_ps(2.0e9) == pytest.approx(17.86, abs=5e-3)
 
 
@@ -69,7 +51,7 @@ def test_ideal_law_figures():
 
 
 def test_linear_law_has_no_error():
-    phases = [entry.position * phasor.LSB_DEG for entry in phasor.CODE_MAP]
+    phases = [entry.position * codemap.LSB_DEG for entry in codemap.CODE_MAP]
     deviations = metrics.position_deviations_lsb(phases)
     assert metrics.dnl_lsb(deviations) == pytest.approx(0.0, abs=1e-12)
     assert metrics.inl_lsb(deviations) == pytest.approx(0.0, abs=1e-12)

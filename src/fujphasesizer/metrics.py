@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .phasor import CODE_COUNT, CODE_MAP, CORNER_PAIRS, LSB_DEG, POSITION_INDICES
+from .codemap import CODE_COUNT, CODE_MAP, CORNER_PAIRS, LSB_DEG, POSITION_INDICES
 
 MISSING_DEVIATION_LSB = 14.0
 QUADRANT_CODE_COUNT = 8

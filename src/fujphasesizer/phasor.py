@@ -6,50 +6,10 @@ from dataclasses import dataclass
 
 from scipy import optimize
 
-# Code map
-CODE_COUNT = 32
-POSITION_COUNT = 28
-LSB_DEG = 360.0 / POSITION_COUNT
-CORNER_POSITIONS = (0, 7, 14, 21)
+from . import metrics
+from .codemap import CODE_MAP, LSB_DEG, POSITION_COUNT, POSITION_INDICES, nominal_phase_deg
+
 BIT_WEIGHTS = (1.0, 2.0, 4.0)
-
-QUADRANTS = {
-    (0, 0): ("I", "Q", lambda code: 7 - code),
-    (0, 1): ("Ibar", "Q", lambda code: 7 + code),
-    (1, 1): ("Ibar", "Qbar", lambda code: 21 - code),
-    (1, 0): ("I", "Qbar", lambda code: (21 + code) % POSITION_COUNT),
-}
-
-
-@dataclass(frozen=True)
-class CodeEntry:
-    """One code word of the interpolator."""
-
-    index: int
-    sel4: int
-    sel3: int
-    code: int
-    clk1: str
-    clk2: str
-    position: int
-
-
-def _build_code_map():
-    """All 32 code words in index order."""
-    entries = []
-    for index in range(CODE_COUNT):
-        sel4, sel3, code = (index >> 4) & 1, (index >> 3) & 1, index & 7
-        clk1, clk2, position = QUADRANTS[(sel4, sel3)]
-        entries.append(CodeEntry(index, sel4, sel3, code, clk1, clk2, position(code)))
-    return tuple(entries)
-
-
-CODE_MAP = _build_code_map()
-POSITION_INDICES = tuple(
-    tuple(entry.index for entry in CODE_MAP if entry.position == position)
-    for position in range(POSITION_COUNT)
-)
-CORNER_PAIRS = tuple(POSITION_INDICES[position] for position in CORNER_POSITIONS)
 
 
 # Result records
@@ -123,17 +83,9 @@ def law_phases_deg(quadrature_error_deg=0.0, bit_weights=BIT_WEIGHTS):
     return phases
 
 
-def nominal_phase_deg(position):
-    """Nominal lag of one position."""
-    return position * LSB_DEG
-
-
 # Law figures
 def law_figures(quadrature_error_deg=0.0, bit_weights=BIT_WEIGHTS):
     """DNL and INL of the law over the 28 positions."""
-    # Import here, because metrics reads the code map from this module
-    from . import metrics
-
     phases = law_phases_deg(quadrature_error_deg, bit_weights)
     deviations = metrics.position_deviations_lsb(phases)
     return LawFigures(metrics.dnl_lsb(deviations), metrics.inl_lsb(deviations))
@@ -186,8 +138,6 @@ SWEEP_ERRORS_DEG = (0.0, 2.5, 5.0, 5.7, 7.5, 10.0, 12.5, 15.0)
 
 def format_law_report(inl_limit_lsb, frequency_hz, dnl_limit_lsb=0.5):
     """Text report of the ideal law, its figures and the quadrature budget."""
-    from . import metrics
-
     phases = law_phases_deg()
     code_deviations = metrics.code_deviations_lsb(phases)
     position_phases = metrics.position_phases_deg(phases)
