@@ -5,7 +5,7 @@ import pathlib
 import sys
 import tomllib
 
-from . import equations
+from . import equations, rusage, wiring
 
 DEFAULT_SIZING = "designs/cml_interpolator.toml"
 DEFAULT_LIMITS = "signoff/cml_interpolator.limits.toml"
@@ -61,6 +61,32 @@ def command_size(arguments):
     print(f"size: wrote {arguments.output}")
 
 
+def difference_pair(text):
+    """The two nets of a --difference argument."""
+    names = [name.strip() for name in text.split(",")]
+    if len(names) != 2 or not all(names):
+        raise wiring.WiringError(f"--difference {text}: expected two nets as A,B")
+    return names
+
+
+def command_wiring(arguments):
+    """Print the wiring capacitance of nets of an extracted netlist."""
+    # Check every difference before reading the netlist
+    pairs = [difference_pair(text) for text in arguments.difference]
+
+    netlist = wiring.read_netlist(arguments.netlist)
+    for net in arguments.nets:
+        print(wiring.format_net(netlist, net))
+    for first, second in pairs:
+        print(wiring.format_difference(netlist, first, second))
+
+
+def command_rusage(arguments):
+    """Print the simulation cost of an ngspice log."""
+    cost = rusage.read_cost(arguments.log)
+    print(rusage.format_cost(cost, arguments.label or arguments.log))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fujphasesizer", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -74,10 +100,23 @@ def main(argv=None):
     size.add_argument("--output", default=DEFAULT_SIZING)
     size.set_defaults(run=command_size)
 
+    wiring_command = commands.add_parser("wiring", help="wiring capacitance of nets of an extracted netlist")
+    wiring_command.add_argument("netlist")
+    wiring_command.add_argument("nets", nargs="+", metavar="NET")
+    wiring_command.add_argument(
+        "--difference", action="append", default=[], metavar="A,B", help="print the total of A less that of B"
+    )
+    wiring_command.set_defaults(run=command_wiring)
+
+    rusage_command = commands.add_parser("rusage", help="ngspice CPU time and solver effort of a log")
+    rusage_command.add_argument("log")
+    rusage_command.add_argument("--label", help="name of the run, the log path when left out")
+    rusage_command.set_defaults(run=command_rusage)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except equations.SizingError as error:
+    except (equations.SizingError, wiring.WiringError, rusage.RusageError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
