@@ -54,6 +54,26 @@ SOURCE_GAP = 0.2
 M1_MIN_AREA = 0.09
 TIE_OFFSET = 0.48
 
+# Current ratings of the SG13G2 Process Specification, section 2.15 (11 years at 105 C)
+# A line narrower than the break carries a fixed current, a wider one a current per um of width.
+# Each entry is (least width, break width, current up to the break in mA, mA per um above it).
+LINE_RATINGS = {
+    "Metal1": (0.16, 0.36, 0.36, 1.0),
+    "Metal2": (0.2, 0.3, 0.6, 2.0),
+    "Metal3": (0.2, 0.3, 0.6, 2.0),
+    "Metal4": (0.2, 0.3, 0.6, 2.0),
+    "Metal5": (0.2, 0.3, 0.6, 2.0),
+    "TopMetal1": (1.64, 0.0, 0.0, 15.0),
+}
+CUT_RATINGS_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+# Load every wire and cut to at most 75 % of its rating, for margin at the 125 C corners
+CURRENT_MARGIN = 0.75
+
+
+class CurrentError(RuntimeError):
+    """A wire or via array too small for its current."""
+
 
 def dbu(value):
     """Convert um to the 1 nm database unit."""
@@ -78,13 +98,53 @@ def rect(cell, name, x1, y1, x2, y2, datatype=None):
     return (left, bottom, right, top)
 
 
-def hwire(cell, name, x1, x2, y, width):
-    """Draw a horizontal wire centred on y."""
+def line_rating_ma(metal, width):
+    """Rated current of a metal line of a given width."""
+    least, corner, narrow_ma, per_um = LINE_RATINGS[metal]
+    if width < least - 1e-9:
+        raise CurrentError(f"{metal} line of {width:.3f} um is narrower than the rated {least} um")
+    return narrow_ma if width <= corner + 1e-9 else per_um * width
+
+
+def check_line(net, metal, width, current_ma):
+    """Refuse a line that carries more than its share of the rating."""
+    allowed = CURRENT_MARGIN * line_rating_ma(metal, width)
+    if current_ma > allowed + 1e-9:
+        raise CurrentError(
+            f"net {net}: {metal} wire {width:.3f} um wide carries {current_ma:.3f} mA, "
+            f"above its {allowed:.3f} mA ({CURRENT_MARGIN:.0%} of the rating)"
+        )
+
+
+def check_cuts(net, via_layer, cuts, current_ma, least=1):
+    """Refuse a via level with too few cuts for its current."""
+    allowed = CURRENT_MARGIN * CUT_RATINGS_MA[via_layer] * cuts
+    if cuts < least or current_ma > allowed + 1e-9:
+        raise CurrentError(
+            f"net {net}: {cuts} {via_layer} cuts carry {current_ma:.3f} mA, "
+            f"against {allowed:.3f} mA and at least {least} cuts"
+        )
+
+
+def line_width(metal, current_ma, least):
+    """Narrowest width on a 10 nm step, from least up, that carries a current."""
+    width = least
+    while CURRENT_MARGIN * line_rating_ma(metal, width) < current_ma - 1e-9:
+        width = round(width + 0.01, 2)
+    return width
+
+
+def hwire(cell, name, x1, x2, y, width, net=None, current_ma=None):
+    """Draw a horizontal wire centred on y, refusing one too narrow for its current."""
+    if current_ma is not None:
+        check_line(net, name, width, current_ma)
     return rect(cell, name, x1, y - width / 2, x2, y + width / 2)
 
 
-def vwire(cell, name, x, y1, y2, width):
-    """Draw a vertical wire centred on x."""
+def vwire(cell, name, x, y1, y2, width, net=None, current_ma=None):
+    """Draw a vertical wire centred on x, refusing one too narrow for its current."""
+    if current_ma is not None:
+        check_line(net, name, width, current_ma)
     return rect(cell, name, x - width / 2, y1, x + width / 2, y2)
 
 
@@ -121,9 +181,12 @@ def contacts(cell, x1, y1, x2, y2):
             rect(cell, "Cont", x, y, x + CONT, y + CONT)
 
 
-def via(cell, bottom, top, x, y, bottom_pad=True, top_pad=True):
+def via(cell, bottom, top, x, y, bottom_pad=True, top_pad=True, net=None, current_ma=None):
     """Draw a via stack from metal bottom to metal top centred on x, y."""
     low, high = METALS.index(bottom), METALS.index(top)
+    if current_ma is not None:
+        for level in range(low, high):
+            check_cuts(net, VIAS[level], 1, current_ma)
 
     # Pad every metal, wider in the middle of a stack for the minimum area
     for level in range(low, high + 1):
@@ -146,13 +209,17 @@ def via(cell, bottom, top, x, y, bottom_pad=True, top_pad=True):
         rect(cell, VIAS[level], snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
 
 
-def via_array(cell, bottom, top, x1, y1, x2, y2, pitch=VIA_PITCH):
+def via_array(cell, bottom, top, x1, y1, x2, y2, pitch=VIA_PITCH, net=None, current_ma=None, least=1):
     """Fill a box on every metal from bottom to top with rows of via cuts."""
     low, high = METALS.index(bottom), METALS.index(top)
     columns = math.floor((x2 - x1 - 2 * VIA_ENCLOSURE - VIA) / pitch + 1e-6) + 1
     rows = math.floor((y2 - y1 - 2 * VIA_ENCLOSURE - VIA) / pitch + 1e-6) + 1
     if columns < 1 or rows < 1:
         raise RuntimeError(f"no room for a {VIAS[low]} cut in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+
+    # Check every level before anything is drawn
+    for level in range(low, high):
+        check_cuts(net, VIAS[level], columns * rows, 0.0 if current_ma is None else current_ma, least)
     left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + VIA) / 2)
     bottom_edge = snap((y1 + y2) / 2 - ((rows - 1) * pitch + VIA) / 2)
 
@@ -237,28 +304,37 @@ def centre_y(box):
     return snap((box[1] + box[3]) / 2)
 
 
-def mos(cell, model, x, y, w, l, ng, gate_side="top", dummy=False, source_drop=0.0):
-    """Place a MOS PCell with its gates, sources and drains strapped."""
+def mos(cell, model, x, y, w, l, ng, gate_side="top", dummy=False, source_drop=0.0, drain_level=0.5, flip=False):
+    """Place a MOS PCell with its gates, sources and drains strapped, mirrored left to right if flip."""
     device = pcell(cell.layout(), model, w=f"{snap(w)}u", l=f"{snap(l)}u", ng=str(ng), model=f"sg13_lv_{model}")
-    place(cell, device, x, y)
-
-    # Read the finger geometry back from the PCell
     active = max(shapes_of(device, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
-    gates = sorted({(box[0], box[2]) for box in shapes_of(device, "GatPoly")})
-    strips = sorted({(box[0], box[2]) for box in shapes_of(device, "Metal1")})
+    span = active[0] + active[2]
+
+    # Mirror a flipped device about its own active, so that it keeps its footprint
+    def placed(a, b):
+        return (snap(x + span - b), snap(x + span - a)) if flip else (snap(x + a), snap(x + b))
+
+    if flip:
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Trans.M90, dbu(x + span), dbu(y))))
+    else:
+        place(cell, device, x, y)
+
+    # Read the finger geometry back from the PCell, strips in PCell order so that sources stay even
+    gates = sorted(placed(a, b) for a, b in {(box[0], box[2]) for box in shapes_of(device, "GatPoly")})
+    strips = [placed(a, b) for a, b in sorted({(box[0], box[2]) for box in shapes_of(device, "Metal1")})]
     left, bottom, right, top = x + active[0], y + active[1], x + active[2], y + active[3]
     upward = gate_side == "top"
     sign = 1 if upward else -1
 
     # Join the gate fingers with a poly bar beyond the active on gate_side
-    centres = [snap(x + (a + b) / 2) for a, b in gates]
+    centres = [snap((a + b) / 2) for a, b in gates]
     edge = top if upward else bottom
     near = edge + sign * GATE_EXTENSION
     far = near + sign * STRAP_POLY
-    rect(cell, "GatPoly", min(x + gates[0][0], centres[0] - STRAP_POLY / 2), near,
-         max(x + gates[-1][1], centres[-1] + STRAP_POLY / 2), far)
+    rect(cell, "GatPoly", min(gates[0][0], centres[0] - STRAP_POLY / 2), near,
+         max(gates[-1][1], centres[-1] + STRAP_POLY / 2), far)
     for a, b in gates:
-        rect(cell, "GatPoly", x + a, edge, x + b, near)
+        rect(cell, "GatPoly", a, edge, b, near)
 
     # Contact the poly bar and strap it on Metal1, at least the minimum area long
     strap_y = snap((near + far) / 2)
@@ -275,27 +351,27 @@ def mos(cell, model, x, y, w, l, ng, gate_side="top", dummy=False, source_drop=0
     gate = rect(cell, "Metal1", strap_left, snap(strap_y - STRAP_METAL / 2), strap_right, snap(strap_y + STRAP_METAL / 2))
 
     # Join the source strips with a Metal1 bar on the other side
-    source_strips = [(x + a, x + b) for a, b in strips[0::2]]
-    drain_strips = [(x + a, x + b) for a, b in strips[1::2]]
+    source_strips = strips[0::2]
+    drain_strips = strips[1::2]
     start = bottom if upward else top
     inner = start - sign * (SOURCE_GAP + source_drop)
     outer = inner - sign * STRAP_METAL
     for a, b in (source_strips + drain_strips if dummy else source_strips):
         rect(cell, "Metal1", a, start, b, inner)
-    bar_left = snap(left - TIE_OFFSET) if dummy else min(left, source_strips[0][0])
-    source = rect(cell, "Metal1", bar_left, inner, max(right, source_strips[-1][1]), outer)
+    bar_left = snap(left - TIE_OFFSET) if dummy else min([left] + [a for a, _ in source_strips])
+    source = rect(cell, "Metal1", bar_left, inner, max([right] + [b for _, b in source_strips]), outer)
 
     # Tie a dummy's gate strap to its source bar beside the active
     if dummy:
         rect(cell, "Metal1", bar_left, min(strap_y, inner), snap(left - TIE_OFFSET + STRAP_METAL), max(strap_y, inner))
         return Mos((left, bottom, right, top), gate, source, None)
 
-    # Join the drain strips on Metal2 across the middle of the active
-    middle = snap((bottom + top) / 2)
+    # Join the drain strips on Metal2 across the active, at drain_level of its height
+    middle = snap(bottom + drain_level * (top - bottom))
     for a, b in drain_strips:
         centre = (a + b) / 2
         rect(cell, "Metal1", snap(centre - 0.105), snap(middle - VIA_PAD / 2), snap(centre + 0.105), snap(middle + VIA_PAD / 2))
         rect(cell, "Via1", snap(centre - VIA / 2), snap(middle - VIA / 2), snap(centre + VIA / 2), snap(middle + VIA / 2))
-    drain = rect(cell, "Metal2", min(left, drain_strips[0][0] - 0.1), snap(middle - VIA_PAD / 2),
-                 max(right, drain_strips[-1][1] + 0.1), snap(middle + VIA_PAD / 2))
+    drain = rect(cell, "Metal2", min([left] + [a - 0.1 for a, _ in drain_strips]), snap(middle - VIA_PAD / 2),
+                 max([right] + [b + 0.1 for _, b in drain_strips]), snap(middle + VIA_PAD / 2))
     return Mos((left, bottom, right, top), gate, source, drain)
