@@ -17,10 +17,15 @@ from fujphasesizer.equations import SizingError, read_sizing  # noqa: E402
 BITS = 3
 WIRE = 0.3
 TRACK_PITCH = 0.6
+
+# Steer tracks one um apart, because neighbouring steer nets swing in opposite directions and
+# every fF between them is charged from vcas at a code step
+STEER_PITCH = 1.3
 RING_GAP = 0.5
 ISOLATION_MARGIN = 0.6
 ISOLBOX_RING = 1.05
 LOAD_PITCH = 3.0
+LOAD_RING_GAP = 1.0
 
 # Gap between the VDD and vcas well rings, NW.b1 plus both well margins
 WELL_SPACE = 2.3
@@ -28,15 +33,42 @@ WELL_SPACE = 2.3
 # Metal5 bottom plate beyond the MIM on every side
 MIM_PLATE_MARGIN = 0.6
 
+# MIM to MIM gap that keeps the TopMetal1 plates 1.64 um apart (TM1.b)
+MIM_GAP = 1.4
+
+# Clear space between clock and output tracks and their shields
+SIGNAL_SPACE = 1.0
+
+# Load risers and their via arrays, with at least four cuts at every level
+RISER = 0.6
+RISER_PAD = 0.8
+PAD_EXTENSION = 0.6
+LEAST_CUTS = 4
+
 # Common-centroid column order, a bit number or None for a dummy column
 COLUMNS = [None, 2, 1, 2, 0, 2, 1, 2, None]
-PAIR_GAP = 0.8
-PAIR_INNER_GAP = 0.6
-COLUMN_MARGIN = 0.4
+PAIR_GAP = 0.4
+COLUMN_MARGIN = 0.6
+GATE_RISER_OFFSET = 0.3
+RISER_CLEARANCE = 0.6
 
-# Clock and output tracks over the pairs, each pair of nets between VSS shields
-SIGNAL_TRACKS = ["shield0", "clk1_p", "clk1_n", "shield1", "clk2_p", "clk2_n", "shield2", "out_n", "out_p", "shield3"]
+# Drain bus heights in the pair active, far apart to keep out_p and out_n from coupling
+DRAIN_LOW = 0.2
+DRAIN_HIGH = 0.8
+
+# Output tracks under the pairs and clock tracks over them, each pair of nets between VSS shields
+# Keep the outputs apart from the clocks, so that no gate riser crosses an output track.
+OUTPUT_TRACKS = ["shield0", "out_n", "out_p", "shield1"]
+CLOCK_TRACKS = ["shield2", "clk1_p", "clk1_n", "shield3", "clk2_p", "clk2_n", "shield4"]
 STEER_TRACKS = [f"steer{side}_{bit}" for bit in range(BITS) for side in (1, 2)]
+
+# Stacks from Metal2 or Metal4 up to the capacitor top plates, left of the switches and beside the core
+STACK_X = 1.0
+TOP_STACK_CLEARANCE = 1.0
+
+
+class LayoutError(RuntimeError):
+    """A sizing that this floorplan cannot draw."""
 
 
 def device_width(record):
@@ -54,32 +86,86 @@ def strap_height():
     return draw.GATE_EXTENSION + draw.STRAP_POLY
 
 
+def pair_order(fingers):
+    """Clock pair fingers from the left as (block, polarity, flipped), one block for each pair."""
+    if fingers % 2:
+        raise LayoutError(f"adder.pair.ng = {fingers} is odd, so the two devices of a pair cannot share a centroid")
+
+    # Mirror every other finger, so that each drain faces a drain of its own output across a gap
+    # and each source a source of its own pair. A drain then sees only its own source strip.
+    order = []
+    for block in ("first", "second"):
+        for index in range(2 * fingers):
+            polarity = "p" if index % 4 in (0, 3) else "n"
+            order.append((block, polarity, len(order) % 2 == 0))
+    return order
+
+
 def column_geometry(adder):
     """Horizontal positions inside one unit column."""
-    pair_width = device_width(adder["pair"])
+    pair = adder["pair"]
+    order = pair_order(int(pair["ng"]))
+    pair_width = snap(pair["l_um"] + 0.38 + 0.3)
     cascode_width = device_width(adder["cascode"])
     tail_width = device_width(adder["tail"])
 
-    # Clock pairs in the order m1p m2p m2n m1n
-    pairs = []
-    x = COLUMN_MARGIN
-    for gap in (PAIR_GAP, PAIR_INNER_GAP, PAIR_GAP, 0.0):
-        pairs.append(snap(x))
-        x += pair_width + gap
-    pitch = snap(x + COLUMN_MARGIN)
+    # Single-finger clock pair devices, each block of one pair around its own centre
+    pairs = [snap(COLUMN_MARGIN + index * (pair_width + PAIR_GAP)) for index in range(len(order))]
+    pitch = snap(pairs[-1] + pair_width + COLUMN_MARGIN)
     centre = snap(pitch / 2)
+    half = len(order) // 2
+
+    # Drop each output between two of its own drains, out_n also at the column edges beside the
+    # outermost fingers. Lift the sources in the gap between two source strips nearest each cascode
+    # that keeps clear of the cascode gate riser.
+    def gap(index):
+        return snap(pairs[index] + pair_width + PAIR_GAP / 2)
+
+    drops = {"out_n": [0.0, pitch], "out_p": []}
+    for index in range(len(order) - 1):
+        if order[index][1] == order[index + 1][1]:
+            drops["out_n" if order[index][1] == "p" else "out_p"].append(gap(index))
+    cascodes = [snap(centre - 1.0 - cascode_width), snap(centre + 1.0)]
+    sources = []
+    for block, cascode in zip((range(0, half - 1, 2), range(half, 2 * half - 1, 2)), cascodes):
+        middle = cascode + cascode_width / 2
+        clear = [gap(index) for index in block if abs(gap(index) - middle) >= RISER_CLEARANCE]
+        if not clear:
+            raise LayoutError("no source strip gap clears the cascode gate riser")
+        sources.append(min(clear, key=lambda x: abs(x - middle)))
+
     return {
         "pitch": pitch,
         "centre": centre,
+        "order": order,
         "pairs": pairs,
-        "out_n": snap(pairs[0] + pair_width + PAIR_GAP / 2),
-        "out_p": snap(pairs[2] + pair_width + PAIR_GAP / 2),
-        "cascodes": [snap(centre - 1.0 - cascode_width), snap(centre + 1.0)],
+        "drops": drops,
+        "cascodes": cascodes,
         "cascode_width": cascode_width,
-        "source1": snap(centre - 0.4),
-        "source2": snap(centre + 0.4),
+        "source_first": sources[0],
+        "source_second": sources[1],
         "tail": snap(centre - tail_width / 2),
     }
+
+
+def output_width(adder):
+    """Width of the output and VDD tracks, which carry the whole adder current at full steer."""
+    return draw.line_width("Metal3", 7 * unit_ma(adder), WIRE)
+
+
+def track_current_ma(feeds, taps):
+    """Largest current in any piece of a track fed at feeds and drawn off at taps, each (x, mA)."""
+    points = sorted([(x, current) for x, current in feeds] + [(x, -current) for x, current in taps])
+    largest, running = 0.0, 0.0
+    for _, current in points:
+        running += current
+        largest = max(largest, abs(running))
+    return largest
+
+
+def unit_ma(adder):
+    """Unit current in mA."""
+    return adder["unit_current_ua"] / 1000.0
 
 
 def core_rows(adder):
@@ -91,94 +177,132 @@ def core_rows(adder):
     tracks = {"vtail": snap(tail_top + draw.GATE_EXTENSION + draw.STRAP_POLY / 2)}
     rows["cascode"] = snap(tail_top + strap + 1.26)
 
-    # Steer tracks between the cascodes and the pairs
+    # Steer tracks between the cascodes and the output tracks
     first = rows["cascode"] + finger(adder["cascode"]) + strap + 0.5
     for index, name in enumerate(STEER_TRACKS):
-        tracks[name] = snap(first + index * TRACK_PITCH)
-    rows["pair"] = snap(first + (len(STEER_TRACKS) - 1) * TRACK_PITCH + 1.57)
+        tracks[name] = snap(first + index * STEER_PITCH)
 
-    # Clock and output tracks above the pairs, inside the ring
-    first = rows["pair"] + finger(adder["pair"]) + strap + 0.5
-    for index, name in enumerate(SIGNAL_TRACKS):
-        tracks[name] = snap(first + index * TRACK_PITCH)
-    rows["height"] = snap(first + len(SIGNAL_TRACKS) * TRACK_PITCH + ring)
-    return rows, tracks
+    # Stack spaced tracks from an edge, each output slot wide enough for the whole adder current
+    widths = {name: output_width(adder) if name.startswith("out") else WIRE for name in OUTPUT_TRACKS + CLOCK_TRACKS}
+
+    def stack(names, edge):
+        for name in names:
+            tracks[name] = snap(edge + widths[name] / 2)
+            edge += widths[name] + SIGNAL_SPACE
+        return edge - SIGNAL_SPACE
+
+    # Output tracks under the pairs, with room for the source bars above them
+    top = stack(OUTPUT_TRACKS, tracks[STEER_TRACKS[-1]] + WIRE / 2 + 0.5)
+    rows["pair"] = snap(top + 0.5 + draw.SOURCE_GAP + draw.STRAP_METAL)
+
+    # Clock tracks above the pairs, inside the ring
+    top = stack(CLOCK_TRACKS, rows["pair"] + finger(adder["pair"]) + strap + 0.5)
+    rows["height"] = snap(top + 0.5 + ring)
+    return rows, tracks, widths
 
 
-def to_track(cell, bottom, x, y, track):
+def to_track(cell, bottom, x, y, track, net=None, current_ma=None):
     """Run a Metal2 riser from a strap at y up to a Metal3 track."""
     if bottom == "Metal1":
-        via(cell, "Metal1", "Metal2", x, y, bottom_pad=False)
-    vwire(cell, "Metal2", x, y - 0.145, track + 0.15, WIRE)
-    via(cell, "Metal2", "Metal3", x, track, bottom_pad=False, top_pad=False)
+        via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, net=net, current_ma=current_ma)
+    vwire(cell, "Metal2", x, y - 0.145, track + 0.15, WIRE, net=net, current_ma=current_ma)
+    via(cell, "Metal2", "Metal3", x, track, bottom_pad=False, top_pad=False, net=net, current_ma=current_ma)
 
 
 def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
-    """Draw one unit slice, or a dummy column when bit is None."""
+    """Draw one unit slice, or a dummy column when bit is None, and return its devices, clock pair
+    centroids and output drops."""
     tail, cascode, pair = adder["tail"], adder["cascode"], adder["pair"]
     dummy = bit is None
+    unit = unit_ma(adder)
+    order = geometry["order"]
 
-    # Place the tail, the steering cascodes and the clock pairs
+    # Place the tail, the steering cascodes and the clock pair fingers
+    # Put out_n drains low and out_p drains high in the active, so that each has its own Metal2 bus.
     mtail = draw.mos(cell, "nmos", x0 + geometry["tail"], rows["tail"], tail["w_um"], tail["l_um"], tail["ng"], dummy=dummy)
     cascodes = [
         draw.mos(cell, "nmos", x0 + x, rows["cascode"], cascode["w_um"], cascode["l_um"], cascode["ng"], dummy=dummy)
         for x in geometry["cascodes"]
     ]
-    drops = [0.0] * 4 if dummy else [0.46, 0.0, 0.0, 0.46]
-    pairs = [
-        draw.mos(cell, "nmos", x0 + x, rows["pair"], pair["w_um"], pair["l_um"], pair["ng"], dummy=dummy, source_drop=drop)
-        for x, drop in zip(geometry["pairs"], drops)
+    fingers = [
+        draw.mos(cell, "nmos", x0 + x, rows["pair"], finger(pair), pair["l_um"], 1, dummy=dummy,
+                 drain_level=DRAIN_LOW if polarity == "p" else DRAIN_HIGH, flip=flipped)
+        for x, (_, polarity, flipped) in zip(geometry["pairs"], order)
     ]
     if dummy:
-        return [mtail] + cascodes + pairs
+        return [mtail] + cascodes + fingers, {}, {}
 
     # Tail drain up to the cascode sources
     source_y = centre_y(cascodes[0].source)
     taps = [x0 + geometry["cascodes"][0] - 0.4, x0 + geometry["cascodes"][1] + geometry["cascode_width"] + 0.4]
-    hwire(cell, "Metal1", taps[0] - 0.145, taps[1] + 0.145, source_y, draw.STRAP_METAL)
+    hwire(cell, "Metal1", taps[0] - 0.145, taps[1] + 0.145, source_y, draw.STRAP_METAL, net="tail", current_ma=unit)
     for x in taps:
-        vwire(cell, "Metal2", x, centre_y(mtail.drain) - 0.145, source_y + 0.15, WIRE)
-        via(cell, "Metal1", "Metal2", x, source_y, bottom_pad=False, top_pad=False)
+        vwire(cell, "Metal2", x, centre_y(mtail.drain) - 0.145, source_y + 0.15, WIRE, net="tail", current_ma=unit / 2)
+        via(cell, "Metal1", "Metal2", x, source_y, bottom_pad=False, top_pad=False, net="tail", current_ma=unit / 2)
 
     # Tail gate up to the vtail track
     via(cell, "Metal1", "Metal3", x0 + geometry["centre"], centre_y(mtail.gate), bottom_pad=False)
     hwire(cell, "Metal3", x0 - 0.01, x0 + geometry["pitch"] + 0.01, tracks["vtail"], WIRE)
 
-    # Cascode drains up to the pair sources, source1 below source2
-    source1_y, source2_y = centre_y(pairs[0].source), centre_y(pairs[1].source)
-    hwire(cell, "Metal1", pairs[0].source[0], pairs[3].source[2], source1_y, draw.STRAP_METAL)
-    hwire(cell, "Metal1", pairs[1].source[0], pairs[2].source[2], source2_y, draw.STRAP_METAL)
-    for device, x, y in ((cascodes[0], x0 + geometry["source1"], source1_y), (cascodes[1], x0 + geometry["source2"], source2_y)):
+    # Cascode drains up to the source bar of each block
+    half = len(order) // 2
+    for device, block, x in ((cascodes[0], fingers[:half], geometry["source_first"]),
+                             (cascodes[1], fingers[half:], geometry["source_second"])):
+        x, y = x0 + x, centre_y(block[0].source)
+        hwire(cell, "Metal1", block[0].source[0], block[-1].source[2], y, draw.STRAP_METAL, net="source", current_ma=unit)
         rect(cell, "Metal2", min(device.drain[0], x - WIRE / 2), device.drain[1], max(device.drain[2], x + WIRE / 2), device.drain[3])
-        vwire(cell, "Metal2", x, centre_y(device.drain), y + 0.15, WIRE)
-        via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, top_pad=False)
+        vwire(cell, "Metal2", x, centre_y(device.drain), y + 0.15, WIRE, net="source", current_ma=unit)
+        via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, top_pad=False, net="source", current_ma=unit)
 
     # Cascode gates to the steer tracks, steer2 first in a mirrored column
     sides = (2, 1) if mirrored else (1, 2)
     for device, side in zip(cascodes, sides):
         to_track(cell, "Metal1", device.centre, centre_y(device.gate), tracks[f"steer{side}_{bit}"])
 
-    # Pair drains to the output tracks, mirrored about the column centre
-    for left, right, name in ((pairs[0], pairs[1], "out_n"), (pairs[2], pairs[3], "out_p")):
-        rect(cell, "Metal2", left.drain[0], left.drain[1], right.drain[2], left.drain[3])
-        to_track(cell, "Metal2", x0 + geometry[name], centre_y(left.drain) + 0.145, tracks[name])
+    # Join the out_p drains on one high bus and each run of out_n drains on a low one
+    # Draw the drops at the column edges from both sides, so that neighbouring columns share them.
+    nets = ["out_n" if polarity == "p" else "out_p" for _, polarity, _ in order]
+    spans = {"out_p": [], "out_n": []}
+    for index, net in enumerate(nets):
+        if spans[net] and (net == "out_p" or spans[net][-1][1] == index - 1):
+            spans[net][-1][1] = index
+        else:
+            spans[net].append([index, index])
+    for net, runs in spans.items():
+        for first, last in runs:
+            left = x0 - WIRE / 2 if first == 0 else fingers[first].drain[0]
+            right = x0 + geometry["pitch"] + WIRE / 2 if last == len(order) - 1 else fingers[last].drain[2]
+            rect(cell, "Metal2", left, fingers[first].drain[1], right, fingers[first].drain[3])
+    drops = {net: [snap(x0 + x) for x in positions] for net, positions in geometry["drops"].items()}
+    for net, positions in drops.items():
+        top = fingers[nets.index(net)].drain[3]
+        for x in positions:
+            vwire(cell, "Metal2", x, tracks[net] - 0.15, top, WIRE, net=net, current_ma=unit)
+            via(cell, "Metal2", "Metal3", x, tracks[net], bottom_pad=False, top_pad=False, net=net, current_ma=unit)
 
-    # Pair gates to the clock tracks
-    outer, inner = sides
-    for device, name in zip(pairs, (f"clk{outer}_p", f"clk{inner}_p", f"clk{inner}_n", f"clk{outer}_n")):
-        to_track(cell, "Metal1", device.centre, centre_y(device.gate), tracks[name])
+    # Pair gates to the clock tracks, the first block on clk1 unless the column is mirrored
+    # Lift each gate over the source side of its finger, away from the drains and output drops.
+    centroids = {}
+    for device, (block, polarity, flipped) in zip(fingers, order):
+        clock = f"clk{sides[0] if block == 'first' else sides[1]}_{polarity}"
+        x = snap(device.centre + (GATE_RISER_OFFSET if flipped else -GATE_RISER_OFFSET))
+        gate_y = centre_y(device.gate)
+        rect(cell, "Metal1", min(device.gate[0], x - 0.145), device.gate[1], max(device.gate[2], x + 0.145), device.gate[3])
+        to_track(cell, "Metal1", x, gate_y, tracks[clock])
+        centroids.setdefault(clock, []).append(device.centre)
 
         # Run each clk1 riser on to the clk2 track height, so that both clocks carry the same riser length
-        if name.startswith("clk1"):
-            partner = name.replace("clk1", "clk2")
-            vwire(cell, "Metal2", device.centre, tracks[name], tracks[partner] + 0.15, WIRE)
-    return [mtail] + cascodes + pairs
+        if clock.startswith("clk1"):
+            partner = clock.replace("clk1", "clk2")
+            vwire(cell, "Metal2", x, tracks[clock], tracks[partner] + 0.15, WIRE)
+    centroids = {clock: sum(values) / len(values) for clock, values in centroids.items()}
+    return [mtail] + cascodes + fingers, centroids, drops
 
 
 def draw_core(cell, x0, y0, adder):
     """Draw the seven unit slices and two dummy columns in one p+ ring."""
     geometry = column_geometry(adder)
-    rows, tracks = core_rows(adder)
+    rows, tracks, widths = core_rows(adder)
     rows = {key: snap(y0 + value) for key, value in rows.items()}
     tracks = {key: snap(y0 + value) for key, value in tracks.items()}
     ring = draw.TAP_WIDTH
@@ -187,17 +311,22 @@ def draw_core(cell, x0, y0, adder):
     outline = (x0, y0, right + ring, rows["height"])
 
     # Guard ring and columns
-    # Mirror the clk1 and clk2 roles right of the centre, so that bits 1 and 2 put the long outer
-    # source bar on each clock in half of their slices.
+    # Mirror the clk1 and clk2 roles right of the centre, so that bits 1 and 2 put each clock
+    # in the left block in half of their slices.
+    # Count each slice as one tap of its unit current at the mean of its output drops.
     draw.p_ring(cell, *outline)
-    columns = [
-        draw_column(cell, left + index * geometry["pitch"], rows, adder, geometry, bit, tracks,
-                    mirrored=index > len(COLUMNS) // 2)
-        for index, bit in enumerate(COLUMNS)
-    ]
+    columns, offsets, taps = [], [], {"out_p": [], "out_n": []}
+    for index, bit in enumerate(COLUMNS):
+        devices, centroids, drops = draw_column(cell, left + index * geometry["pitch"], rows, adder, geometry, bit,
+                                                tracks, mirrored=index > len(COLUMNS) // 2)
+        columns.append(devices)
+        if centroids:
+            offsets += [abs(centroids[f"clk{side}_p"] - centroids[f"clk{side}_n"]) for side in (1, 2)]
+            for net, positions in drops.items():
+                taps[net].append(sum(positions) / len(positions))
 
     # Shield tracks tied to the ring at both ends
-    for name in SIGNAL_TRACKS:
+    for name in OUTPUT_TRACKS + CLOCK_TRACKS:
         if name.startswith("shield"):
             hwire(cell, "Metal3", x0, right + ring, tracks[name], WIRE)
             for x in (x0 + ring / 2, right + ring / 2):
@@ -208,7 +337,7 @@ def draw_core(cell, x0, y0, adder):
     # return about 1 mA and their sources must stay within 1.5 mV of the VSS port.
     bus = (x0, y0, right + ring, columns[0][0].source[3])
     rect(cell, "Metal1", x0 + ring, y0 + ring, right, bus[3])
-    draw.via_array(cell, "Metal1", "Metal4", *bus)
+    draw.via_array(cell, "Metal1", "Metal4", *bus, net="VSS", current_ma=7 * unit_ma(adder))
 
     # Dummy cascodes and pairs to the ring
     for devices, side in ((columns[0], x0 + ring), (columns[-1], right)):
@@ -216,7 +345,17 @@ def draw_core(cell, x0, y0, adder):
             low = min([side] + [device.source[0] for device in group])
             high = max([side] + [device.source[2] for device in group])
             rect(cell, "Metal1", low, group[0].source[1], high, group[0].source[3])
-    return {"ring": outline, "tracks": tracks, "first_column": left + geometry["pitch"], "bus": bus}
+    return {
+        "ring": outline,
+        "tracks": tracks,
+        "widths": widths,
+        "first_column": left + geometry["pitch"],
+        "last_column": left + (len(COLUMNS) - 1) * geometry["pitch"],
+        "bus": bus,
+        "output_bottom": snap(tracks["out_n"] - widths["out_n"] / 2),
+        "centroid_offset": max(offsets),
+        "taps": taps,
+    }
 
 
 def steer_columns():
@@ -330,10 +469,11 @@ def load_order():
 
 
 def draw_loads(cell, x0, y0, adder):
-    """Draw the R0 segments in one row with a dummy at each end."""
+    """Draw the R0 segments in one row with a dummy at each end, and their terminal via arrays."""
     load = adder["load"]
     ring = draw.TAP_WIDTH
-    gap = 0.6
+    gap = LOAD_RING_GAP
+    unit = unit_ma(adder)
     segment = draw.pcell(cell.layout(), "rppd", w=f"{snap(load['w_um'])}u", l=f"{snap(load['l_um'])}u", b="0")
     metal = draw.shapes_of(segment, "Metal1")
     pad_bottom = min(metal, key=lambda box: box[1])
@@ -358,18 +498,36 @@ def draw_loads(cell, x0, y0, adder):
         for pad in pads[("dummy", index)]:
             rect(cell, "Metal1", min(side, pad[0]), pad[1], max(side, pad[2]), pad[3])
 
+    # Extend a pad away from the body and fill the extension with a via array
+    def terminal(pad, upper, net, metal, current):
+        x = snap((pad[0] + pad[2]) / 2)
+        if upper:
+            rect(cell, "Metal1", pad[0], pad[1], pad[2], snap(pad[3] + PAD_EXTENSION))
+            box = (x - RISER_PAD / 2, snap(pad[3] + PAD_EXTENSION - RISER_PAD), x + RISER_PAD / 2, snap(pad[3] + PAD_EXTENSION))
+        else:
+            rect(cell, "Metal1", pad[0], snap(pad[1] - PAD_EXTENSION), pad[2], pad[3])
+            box = (x - RISER_PAD / 2, snap(pad[1] - PAD_EXTENSION), x + RISER_PAD / 2, snap(pad[1] - PAD_EXTENSION + RISER_PAD))
+        draw.via_array(cell, "Metal1", metal, *box, net=net, current_ma=current, least=LEAST_CUTS)
+        return (x, centre_y(box), current)
+
     # Link each bit in series, with its first segment on VDD at the top
+    # Widen each link away from the body until it carries the bit current.
     terminals = {"VDD": [], "out_p": [], "out_n": []}
     for bit in range(BITS):
         count = 2 ** (BITS - 1 - bit)
+        current = 2**bit * unit
         for side in "pn":
             group = f"{bit}{side}"
             for index in range(count - 1):
                 end = index % 2
                 a, b = pads[(group, index)][end], pads[(group, index + 1)][end]
-                rect(cell, "Metal1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
-            terminals["VDD"].append(pads[(group, 0)][1])
-            terminals[f"out_{side}"].append(pads[(group, count - 1)][1 - count % 2])
+                height = draw.line_width("Metal1", current, snap(a[3] - a[1]))
+                low, high = (a[1], snap(a[1] + height)) if end else (snap(a[3] - height), a[3])
+                draw.check_line(f"load{bit}_{side}", "Metal1", height, current)
+                rect(cell, "Metal1", min(a[0], b[0]), low, max(a[2], b[2]), high)
+            terminals["VDD"].append(terminal(pads[(group, 0)][1], True, "VDD", "Metal2", current))
+            last = 1 - count % 2
+            terminals[f"out_{side}"].append(terminal(pads[(group, count - 1)][last], last == 1, f"out_{side}", "Metal4", current))
     return {"ring": (x0, y0, right + ring, top + ring), "terminals": terminals}
 
 
@@ -377,24 +535,35 @@ def draw_decap(cell, x0, y0, decap):
     """Place one cap_cmim with its MIM corner at x0, y0."""
     cap = draw.pcell(cell.layout(), "cmim", w=f"{snap(decap['w_um'])}u", l=f"{snap(decap['l_um'])}u")
     draw.place(cell, cap, x0, y0)
-    return (x0, y0, x0 + decap["w_um"], y0 + decap["l_um"])
+    return (x0, y0, snap(x0 + decap["w_um"]), snap(y0 + decap["l_um"]))
 
 
 def cml_adder(sizing, layout):
-    """Draw the cml_adder cell of a sizing record into a layout."""
+    """Draw the cml_adder cell of a sizing record into a layout, and return it with its figures."""
     adder = sizing["adder"]
     cell = layout.create_cell("cml_adder")
     ring = draw.TAP_WIDTH
     base = snap(ISOLATION_MARGIN + ISOLBOX_RING)
+    full = 7 * unit_ma(adder)
+    plate = MIM_PLATE_MARGIN
 
     # Cascode gate switches on the left
     steer = draw_steer(cell, 2.0, base, adder)
     steer_right = steer["vcas_ring"][2]
 
-    # Adder core in the isolbox
-    core = draw_core(cell, snap(steer_right + 1.5 + base), base, adder)
+    # Capacitor outlines, vcas along the bottom and vtail above the switches with the plates joined
+    # Keep the Metal5 plates clear of the stack pads at STACK_X, by the Metal5 space of wide plates.
+    vcas_size, vtail_size = adder["decap_vcas"], adder["decap_vtail"]
+    mim_left = snap(STACK_X + draw.TOP_VIA_PAD_M5 / 2 + 0.6 + plate)
+    vcas_box = (mim_left, plate, snap(mim_left + vcas_size["w_um"]), snap(plate + vcas_size["l_um"]))
+    vtail_bottom = snap(vcas_box[3] + MIM_GAP)
+    vtail_box = (mim_left, vtail_bottom, snap(mim_left + vtail_size["w_um"]), snap(vtail_bottom + vtail_size["l_um"]))
+
+    # Adder core in the isolbox, right of the vtail stack
+    vtail_x = snap(max(steer_right + 1.0, vtail_box[2] + plate + 0.6 + draw.TOP_VIA_PAD_M5 / 2))
+    core = draw_core(cell, snap(vtail_x + TOP_STACK_CLEARANCE + base), base, adder)
     cx1, cy1, cx2, cy2 = core["ring"]
-    tracks = core["tracks"]
+    tracks, widths = core["tracks"], core["widths"]
     inner = (snap(cx1 - ISOLATION_MARGIN), snap(cy1 - ISOLATION_MARGIN), snap(cx2 + ISOLATION_MARGIN), snap(cy2 + ISOLATION_MARGIN))
     isolbox = draw.pcell(layout, "isolbox", l=f"{snap(inner[2] - inner[0] + 2.1)}u", w=f"{snap(inner[3] - inner[1] + 2.1)}u")
     draw.place(cell, isolbox, inner[0], inner[1])
@@ -405,9 +574,10 @@ def cml_adder(sizing, layout):
     isolbox_x = snap((isolbox_ring[3][0] + isolbox_ring[3][2]) / 2)
     isolbox_right = snap(inner[2] + ISOLBOX_RING)
 
-    # Clock and output tracks across the core
-    for name in ("clk1_p", "clk1_n", "clk2_p", "clk2_n", "out_n", "out_p"):
-        hwire(cell, "Metal3", cx1, cx2, tracks[name], WIRE)
+    # Clock tracks over the unit slices
+    track_left, track_right = core["first_column"], core["last_column"]
+    for name in ("clk1_p", "clk1_n", "clk2_p", "clk2_n"):
+        hwire(cell, "Metal3", track_left, track_right, tracks[name], WIRE)
 
     # Switch outputs up to the steer tracks
     for name, (x, y) in steer["outputs"].items():
@@ -415,28 +585,36 @@ def cml_adder(sizing, layout):
         vwire(cell, "Metal4", x, y, tracks[name] + 0.145, WIRE)
         via(cell, "Metal3", "Metal4", x, tracks[name], bottom_pad=False)
 
-    # vtail track out to the right
-    vtail_x = snap(isolbox_right + 1.0)
-    hwire(cell, "Metal3", core["first_column"], vtail_x + 0.145, tracks["vtail"], WIRE)
-    via(cell, "Metal3", "Metal4", vtail_x, tracks["vtail"], bottom_pad=False)
-
     # Load array above the core, its outputs down to the output tracks
-    load_width = (len(load_order()) - 1) * LOAD_PITCH + 2.4 + 2 * (ring + 0.6)
+    load_width = (len(load_order()) - 1) * LOAD_PITCH + 2.4 + 2 * (ring + LOAD_RING_GAP)
     loads = draw_loads(cell, snap((cx1 + cx2) / 2 - load_width / 2), snap(inner[3] + ISOLBOX_RING + 0.8), adder)
     lx1, ly1, lx2, ly2 = loads["ring"]
-    for name in ("out_p", "out_n"):
-        for pad in loads["terminals"][name]:
-            x, y = snap((pad[0] + pad[2]) / 2), centre_y(pad)
-            via(cell, "Metal1", "Metal4", x, y, bottom_pad=False)
-            vwire(cell, "Metal4", x, tracks[name] - 0.145, y + 0.145, WIRE)
-            via(cell, "Metal3", "Metal4", x, tracks[name], bottom_pad=False, top_pad=False)
 
-    # VDD track over the load array
-    vdd_y = snap(ly2 + 0.8)
+    # Output tracks as wide as the most loaded piece of either needs at full steer
+    # Keep the slot of the full-current width, so that a narrower track only gains space.
+    track_current = max(
+        track_current_ma([(x, load) for x, _, load in loads["terminals"][name]],
+                         [(x, unit_ma(adder)) for x in core["taps"][name]])
+        for name in ("out_p", "out_n")
+    )
+    width = draw.line_width("Metal3", track_current, WIRE)
+    for name in ("out_p", "out_n"):
+        hwire(cell, "Metal3", track_left - WIRE, track_right + WIRE, tracks[name], width, net=name, current_ma=track_current)
+    for name in ("out_p", "out_n"):
+        for x, y, current in loads["terminals"][name]:
+            vwire(cell, "Metal4", x, tracks[name], y, RISER, net=name, current_ma=current)
+            draw.via_array(cell, "Metal3", "Metal4", x - RISER_PAD / 2, tracks[name] - RISER_PAD / 2,
+                           x + RISER_PAD / 2, tracks[name] + RISER_PAD / 2, net=name, current_ma=current, least=LEAST_CUTS)
+
+    # VDD track over the load array, sized for the whole adder current
+    vdd_width = output_width(adder)
+    vdd_y = snap(ly2 + 0.8 + vdd_width / 2)
     vdd_x = snap(steer["vdd_ring"][0] + ring / 2)
-    hwire(cell, "Metal3", vdd_x - 0.145, isolbox_x + 0.145, vdd_y, WIRE)
-    for pad in loads["terminals"]["VDD"]:
-        to_track(cell, "Metal1", snap((pad[0] + pad[2]) / 2), centre_y(pad), vdd_y)
+    hwire(cell, "Metal3", vdd_x - 0.145, isolbox_x + 0.145, vdd_y, vdd_width, net="VDD", current_ma=full)
+    for x, y, current in loads["terminals"]["VDD"]:
+        vwire(cell, "Metal2", x, y, vdd_y, RISER, net="VDD", current_ma=current)
+        draw.via_array(cell, "Metal2", "Metal3", x - RISER_PAD / 2, vdd_y - RISER_PAD / 2, x + RISER_PAD / 2,
+                       vdd_y + RISER_PAD / 2, net="VDD", current_ma=current, least=LEAST_CUTS)
 
     # VDD down to the inverter n-well ring and the isolbox ring
     well_y = snap((steer["vdd_ring"][1] + steer["vdd_ring"][3]) / 2)
@@ -459,47 +637,47 @@ def cml_adder(sizing, layout):
     vwire(cell, "Metal4", vss_x, bus[1], ly1 + 1.0, WIRE)
     via(cell, "Metal1", "Metal4", vss_x, ly1 + 1.0, bottom_pad=False)
 
-    # Decoupling caps over the core, vtail flush with the isolbox, vcas over the switches too
-    # Keep the two bottom plates 0.6 um apart, the Metal5 space of wide plates (Mn.f).
-    vtail_size, vcas_size = adder["decap_vtail"], adder["decap_vcas"]
-    plate = MIM_PLATE_MARGIN
-    cap_y = snap(cy1 + plate)
-    vtail_x0 = snap(isolbox_right - plate - vtail_size["w_um"])
-    vcas_x0 = snap(vtail_x0 - 3 * plate - vcas_size["w_um"])
-    vtail_cap = draw_decap(cell, vtail_x0, cap_y, vtail_size)
-    vcas_cap = draw_decap(cell, vcas_x0, cap_y, vcas_size)
+    # Decoupling caps clear of every clock and output track
+    if vcas_box[3] + plate > core["output_bottom"] - 0.5:
+        raise LayoutError(f"decap_vcas of {vcas_size['l_um']} um reaches the output tracks at {core['output_bottom']:.2f} um")
+    if vcas_box[2] + plate > isolbox_right:
+        raise LayoutError(f"decap_vcas of {vcas_size['w_um']} um is wider than the block")
+    if vtail_box[3] + plate > vdd_y:
+        raise LayoutError(f"decap_vtail of {vtail_size['l_um']} um is taller than the space above the switches")
+    vcas_cap = draw_decap(cell, vcas_box[0], vcas_box[1], vcas_size)
+    vtail_cap = draw_decap(cell, vtail_box[0], vtail_box[1], vtail_size)
 
-    # Top plates out on TopMetal1 and down to Metal4, vcas in the switch well break
+    # Top plates out on TopMetal1 and down, vcas left of the switches and vtail beside the core
     half = draw.TOP_VIA_PAD_TM1 / 2
-    vcas_x, vcas_y = steer["vcas_x"], steer["vcas_y"]
-    vcas_strap = snap((vcas_cap[1] + vcas_cap[3]) / 2)
-    vtail_strap = snap((vtail_cap[1] + vtail_cap[3]) / 2)
-    rect(cell, "TopMetal1", vcas_x - half, vcas_strap - half, vcas_cap[0] + 1.0, vcas_strap + half)
-    rect(cell, "TopMetal1", vtail_cap[2] - 1.0, vtail_strap - half, vtail_x + half, vtail_strap + half)
-    via(cell, "Metal4", "TopMetal1", vcas_x, vcas_strap)
-    via(cell, "Metal4", "TopMetal1", vtail_x, vtail_strap)
+    vcas_y = steer["vcas_y"]
+    vtail_strap = snap(vtail_cap[1] + 2.0)
+    hwire(cell, "Metal2", STACK_X - 0.15, sx1, vcas_y, WIRE)
+    via(cell, "Metal2", "TopMetal1", STACK_X, vcas_y)
+    rect(cell, "TopMetal1", STACK_X - half, vcas_y - half, vcas_cap[0] + 1.0, vcas_y + half)
+    hwire(cell, "Metal3", vtail_x - 0.145, core["first_column"] + 0.01, tracks["vtail"], WIRE)
+    via(cell, "Metal3", "Metal4", vtail_x, tracks["vtail"], bottom_pad=False)
     vwire(cell, "Metal4", vtail_x, tracks["vtail"] - 0.145, vtail_strap, WIRE)
-    vwire(cell, "Metal4", vcas_x, vcas_y - 0.145, vcas_strap, WIRE)
-    via(cell, "Metal2", "Metal4", vcas_x, vcas_y, bottom_pad=False)
+    via(cell, "Metal4", "TopMetal1", vtail_x, vtail_strap)
+    rect(cell, "TopMetal1", vtail_cap[2] - 1.0, vtail_strap - half, vtail_x + half, vtail_strap + half)
 
-    # Bottom plates down to the VSS bus below the MIM
-    for cap in (vcas_cap, vtail_cap):
-        x1, x2 = max(cap[0] - plate, bus[0]) + 0.2, min(cap[2] + plate, bus[2]) - 0.2
-        draw.via_array(cell, "Metal4", "Metal5", snap(x1), bus[1], snap(x2), snap(cap[1] - 0.1))
+    # vcas bottom plate down to the VSS bus, and the vtail plate joined to it across the gap
+    x1, x2 = max(vcas_cap[0] - plate, bus[0]) + 0.2, min(vcas_cap[2] + plate, bus[2]) - 0.2
+    draw.via_array(cell, "Metal4", "Metal5", snap(x1), bus[1], snap(x2), bus[3])
+    rect(cell, "Metal5", vtail_cap[0] - plate, vcas_cap[3], vtail_cap[2] + plate, vtail_cap[1])
 
     # Port labels
     for name in ("clk1_p", "clk1_n", "clk2_p", "clk2_n", "out_p", "out_n"):
-        draw.label(cell, "Metal3", name, cx1, tracks[name] - WIRE / 2, cx1 + 0.6, tracks[name] + WIRE / 2)
+        draw.label(cell, "Metal3", name, track_left, tracks[name] - WIRE / 2, track_left + 0.6, tracks[name] + WIRE / 2)
     for name, box in steer["selects"].items():
         draw.label(cell, "Metal3", name, *box)
-    draw.label(cell, "Metal3", "vtail", vtail_x - 0.9, tracks["vtail"] - WIRE / 2, vtail_x - 0.3, tracks["vtail"] + WIRE / 2)
-    draw.label(cell, "Metal2", "vcas", sx1 - 0.2, steer["vcas_y"] - WIRE / 2, sx1 + 0.4, steer["vcas_y"] + WIRE / 2)
+    draw.label(cell, "Metal3", "vtail", vtail_x + 0.3, tracks["vtail"] - WIRE / 2, vtail_x + 0.9, tracks["vtail"] + WIRE / 2)
+    draw.label(cell, "Metal2", "vcas", sx1 - 0.2, vcas_y - WIRE / 2, sx1 + 0.4, vcas_y + WIRE / 2)
     draw.label(cell, "Metal3", "VDD", lx1, vdd_y - WIRE / 2, lx1 + 0.6, vdd_y + WIRE / 2)
 
     # Label VSS in the middle of the bus, where the tail current returns
     middle = snap((bus[0] + bus[2]) / 2)
     draw.label(cell, "Metal4", "VSS", middle - 0.3, bus[1] + 0.1, middle + 0.3, bus[3] - 0.1)
-    return cell
+    return cell, {"pair_centroid_offset_um": core["centroid_offset"], "output_track_um": width}
 
 
 def main(arguments):
@@ -516,7 +694,7 @@ def main(arguments):
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
-        cell = cml_adder(sizing, layout)
+        cell, figures = cml_adder(sizing, layout)
         output.parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(temporary))
         os.replace(temporary, output)
@@ -526,6 +704,8 @@ def main(arguments):
         return 1
     box = cell.dbbox()
     print(f"cml_adder: wrote {output}, {box.width():.2f} x {box.height():.2f} um")
+    print(f"cml_adder: clock pair centroids {figures['pair_centroid_offset_um']:.3f} um apart at most")
+    print(f"cml_adder: output tracks {figures['output_track_um']:.2f} um wide")
     return 0
 
 

@@ -60,7 +60,8 @@ def write_changed(tmp_path, old, new):
         ("[adder.pair]\nw_um = 8.2", "[adder.pair]\nw_um = 0.149", "adder.pair.w_um = 0.149 is outside"),
         ("[adder.pair]\nw_um = 8.2\nl_um = 0.26", "[adder.pair]\nw_um = 8.2\nl_um = 0.129", "adder.pair.l_um = 0.129 is outside"),
         ("[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 4.79", "[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 0.49", "adder.load.l_um = 0.49"),
-        ("[adder.decap_vcas]\nw_um = 63.0", "[adder.decap_vcas]\nw_um = 75.5", "adder.decap_vcas.w_um = 75.5"),
+        ("[adder.decap_vcas]\nw_um = 118.0", "[adder.decap_vcas]\nw_um = 313.8", "adder.decap_vcas is 5334.6 um2, above"),
+        ("[adder.decap_vtail]\nw_um = 28.0", "[adder.decap_vtail]\nw_um = 6.9", "adder.decap_vtail.w_um = 6.9 is outside"),
         ("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
         ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 6", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
         ("[adder.cascode]", "[adder.other]", "missing table \\[adder.cascode\\]"),
@@ -76,6 +77,8 @@ def test_bad_sizing_names_the_key(tmp_path, old, new, message):
 def test_sizes_just_inside_the_kit_range_pass(tmp_path):
     path = write_changed(tmp_path, "[adder.pair]\nw_um = 8.2", "[adder.pair]\nw_um = 0.3")
     assert equations.read_sizing(path)["adder"]["pair"]["w_um"] == 0.3
+    path = write_changed(tmp_path, "[adder.decap_vcas]\nw_um = 118.0", "[adder.decap_vcas]\nw_um = 313.7")
+    assert equations.read_sizing(path)["adder"]["decap_vcas"]["w_um"] == 313.7
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -99,7 +102,8 @@ def test_failed_write_keeps_the_old_file(tmp_path):
 
 
 def test_cascode_decap_by_hand():
-    # 2.7 pF at 1.35 fF/um2 on a 32 um high plate needs 62.5 um
+    # 2.7 pF at 1.35 fF/um2 on a 32 um high plate needs 62.5 um, on a 17 um plate 117.6 um
     assert equations.decap_width_um(2.7, 32.0) == 63.0
+    assert equations.decap_width_um(2.7, 17.0) == 118.0
     record = equations.first_sizing()["adder.decap_vcas"]
     assert record["w_um"] * record["l_um"] * 1.5e-3 * 0.9 >= 2.7

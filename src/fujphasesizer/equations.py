@@ -25,7 +25,7 @@ MOS_MAX_UM = 100.0
 RPPD_MIN_W_UM = 0.5
 RPPD_MIN_L_UM = 0.5
 CMIM_MIN_UM = 7.0
-CMIM_MAX_UM = 75.0
+CMIM_MAX_PF = 8.0
 
 
 @dataclass(frozen=True)
@@ -50,9 +50,10 @@ class Targets:
     kprime_ua_per_v2: float = 300.0
     finger_width_um: float = 5.0
     tail_decap_pf: float = 1.0
-    # Hold vcas against the gate charge of seven cascodes switching at once
+    # Hold vcas against the gate charge of seven cascodes switching at once, with a plate
+    # low enough to pass under the clock pairs
     cascode_decap_pf: float = 2.7
-    cascode_decap_height_um: float = 32.0
+    cascode_decap_height_um: float = 17.0
     # Pull the incoming cascode gate up fast and the outgoing one down slowly,
     # so that the tail current always has a path while the code changes
     switch_pmos_w_um: float = 8.0
@@ -246,8 +247,16 @@ def check_sizing(sizing, source):
     number(load, "l_um", "adder.load", source, RPPD_MIN_L_UM, 200.0)
     for dotted in ("adder.decap_vtail", "adder.decap_vcas"):
         decap = lookup(sizing, dotted, source)
-        number(decap, "w_um", dotted, source, CMIM_MIN_UM, CMIM_MAX_UM)
-        number(decap, "l_um", dotted, source, CMIM_MIN_UM, CMIM_MAX_UM)
+        width = number(decap, "w_um", dotted, source, CMIM_MIN_UM, math.inf)
+        length = number(decap, "l_um", dotted, source, CMIM_MIN_UM, math.inf)
+
+        # Hold each capacitor to the largest value that the kit's cmim PCell accepts
+        largest_um2 = CMIM_MAX_PF * 1000.0 / CMIM_FF_PER_UM2
+        if width * length > largest_um2:
+            raise SizingError(
+                f"{source}: {dotted} is {width * length:.1f} um2, above the {largest_um2:.1f} um2 "
+                f"of a {CMIM_MAX_PF:g} pF cap_cmim"
+            )
     return sizing
 
 

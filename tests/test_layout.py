@@ -1,0 +1,77 @@
+"""Weighted adder layout script."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import cml_adder  # noqa: E402
+
+SIZING = ROOT / "designs" / "cml_interpolator.toml"
+KLAYOUT = shutil.which("klayout")
+
+
+def draw(sizing, output):
+    """Run the layout script under KLayout."""
+    assert KLAYOUT, "klayout is not on PATH"
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    return subprocess.run(
+        [KLAYOUT, "-zz", "-rd", f"sizing={sizing}", "-rd", f"output={output}", "-r", str(ROOT / "layout" / "cml_adder.py")],
+        capture_output=True, text=True, env=environment,
+    )
+
+
+def changed_sizing(tmp_path, old, new):
+    """The committed sizing with one line changed."""
+    text = SIZING.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_committed_sizing_draws_pairs_on_one_centroid(tmp_path):
+    print("layout: committed sizing")
+    done = draw(SIZING, tmp_path / "cml_adder.gds")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "clock pair centroids 0.000 um apart at most" in done.stdout
+    assert (tmp_path / "cml_adder.gds").stat().st_size > 0
+
+
+def test_wire_too_narrow_for_its_current_stops_the_script(tmp_path):
+    # At 400 uA a unit slice overloads its 0.26 um Metal1 tail strap, rated 0.27 mA with margin
+    print("layout: unit current of 400 uA")
+    output = tmp_path / "cml_adder.gds"
+    done = draw(changed_sizing(tmp_path, "unit_current_ua = 140.0", "unit_current_ua = 400.0"), output)
+    assert done.returncode != 0
+    assert "net tail: Metal1 wire 0.260 um wide carries 0.400 mA" in done.stderr
+    assert not output.exists()
+
+
+def test_odd_pair_fingers_are_refused(tmp_path):
+    print("layout: clock pair with three fingers")
+    done = draw(changed_sizing(tmp_path, "l_um = 0.26\nng = 2", "l_um = 0.26\nng = 3"), tmp_path / "cml_adder.gds")
+    assert done.returncode != 0
+    assert "adder.pair.ng = 3 is odd" in done.stderr
+
+
+def test_missing_sizing_fails(tmp_path):
+    print("layout: missing sizing file")
+    done = draw(tmp_path / "absent.toml", tmp_path / "cml_adder.gds")
+    assert done.returncode != 0
+    assert "sizing file not found" in done.stderr
+
+
+@pytest.mark.parametrize("feeds, taps, expected", [
+    ([(0.0, 0.56)], [(-1.0, 0.28), (1.0, 0.28)], 0.28),
+    ([(0.0, 0.56)], [(1.0, 0.28), (2.0, 0.28)], 0.56),
+    ([(2.0, 0.56)], [(1.0, 0.28), (0.0, 0.28)], 0.56),
+])
+def test_track_current_by_hand(feeds, taps, expected):
+    # A feed between its two taps splits, a feed beside them carries both
+    assert cml_adder.track_current_ma(feeds, taps) == pytest.approx(expected)
