@@ -10,8 +10,9 @@
 .param settle={6/fin}
 .param window={2/fin}
 .param slew=30p
-* Cap the internal step at 10 ps, since 20 ps moved a code by 0.025 LSB at tt
-.param maxstep=10p
+* Cap the internal step at 15 ps, which moves no code of the extracted adder by more than
+* 0.02 LSB against a 2 ps cap
+.param maxstep=15p
 .csparam period={period}
 .csparam settle={settle}
 .csparam window={window}
@@ -56,12 +57,8 @@ vsel1 sel1 0 pwl(0 {vdd}
 vsel2 sel2 0 pwl(0 {vdd}
 + {settle+4*window} {vdd} {settle+4*window+slew} 0)
 
-* Bias replicas: a tail diode and a cascode diode standing 0.2 V above ground
-itail vddb vtail {unit_current}
-xmtail vtail vtail 0 0 sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
-icas vddb vcas {unit_current}
-xmcas vcas vcas cas_source 0 sg13_lv_nmos w={cascode_w} l={cascode_l} ng={cascode_ng}
-rcas cas_source 0 {0.2/unit_current}
+* Bias replicas
+.include $ROOT/benches/adder_bias.spi
 
 * Device under test and its loads
 xdut clk1_p clk1_n clk2_p clk2_n sel0 sel1 sel2 vtail vcas out_p out_n vdd 0 cml_adder
@@ -99,4 +96,8 @@ while k < 8
 end
 echo "windows = 8"
 echo "period_s = $&period"
+
+* Report the cost of the run for CI
+rusage all
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
