@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - CI was budgeted against 120 minutes, not 60.
      - breaks the CI time limit
      - CI prints the time of each step and the CPU time of the adder bench at ss_cold.
-     - .ci/run prints both. The extracted adder bench alone takes 80 to 89 s of CPU at ss_cold (runs/adder.md), against a budget of 45 s for the whole phase bench, so the budget does not hold yet. A CI run pinned to two cores has not been made.
+     - .ci/run prints both. runs/adder.md gives the current CPU time of the extracted adder bench alone at ss_cold. The budget for a phase run of the whole block at ss_cold is now 70 s (R28). A CI run pinned to two cores has not been made.
      - open
    * - R8
      - The pending list did not fit the order of work, so a spec fault could land before its row passes, and a row ROW* hides a schematic regression.
@@ -114,8 +114,8 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R17
      - A 5 ps tran step also caps the internal step at 5 ps, which doubles the bench time.
      - breaks the CI time limit
-     - The bench gives an explicit maximum step. On the extracted adder at tt a 20 ps cap moved code 7 by 0.0204 LSB against a 2 ps cap, which misses the 0.02 LSB target, so the bench caps the step at 10 ps (0.0059 LSB). That costs about a third more CPU time than 20 ps.
-     - runs/adder.md for the adder. The run on the extracted whole interpolator is not made yet.
+     - The bench gives an explicit maximum step. On the extracted adder at tt a 20 ps cap moved code 7 by 0.0204 LSB against a 2 ps cap, which misses the 0.02 LSB target. Under KLU (R25) the bench caps the step at 15 ps. In the cost study of the landing review, that cap kept every code of the extracted adder within 0.0124 LSB of a 2 ps run.
+     - With KLU at 291d2dd, 15 ps against 2 ps moved no code of the extracted adder by more than 0.0127 LSB at tt (runs/adder.md). The run on the extracted whole interpolator is not made yet.
      - open
    * - R18
      - The divider is signed off into 30 fF, but the passive selector makes it drive the adder's gates through its own output resistance. A 750 ohm divider output in series with the selector raises the adder input time constant from about 90 to 190 ps and drops the 2 GHz swing at the adder, so each block can pass its rows while the pair fails.
@@ -134,4 +134,64 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - breaks dnl, swing, supply_current
      - The vcas-side switch PMOS sits in its own n-well on vcas and is 8/0.13 um, its pull-down is 1/0.5 um, so the incoming cascode turns on before the outgoing one turns off, and vcas carries 2.7 pF. The tail current still falls by about 11 % over the eight codes of the CI form at tt, because the bench's 140 uA replica restores vcas more slowly than the codes step. The bias generator therefore needs a vcas output that replaces the switching charge within one code window.
      - Extracted adder figures in runs/adder.md. The bias generator and the dwell comparison of the whole interpolator are not built yet.
+     - open
+   * - R21
+     - The phase of a code depends on the codes before it. In runs of the schematic adder at tt with an ideal vcas, a code step takes 18 to 90 fC from vcas, and the bench's 140 uA replica needs about 5 ns to put it back. Repeating the codes over 32 windows of 2 periods on the extracted adder pumped vcas down from 0.79 to 0.59 V and the supply current from 854 to 124 uA, and code 7 shifted by 5.9 LSB from its first to its fourth visit.
+     - breaks every phase row and swing
+     - The adder steering is reworked so that the step charge no longer comes from vcas (R30), and a history run is added to the phase bench.
+     - The history run of the phase bench, not built yet. It runs through the 32 codes twice, and each code has to come back to within 0.02 LSB of its first phase and 1 % of its first supply current.
+     - open
+   * - R22
+     - Each output saw 54 fF of wiring, 1.8 times the 30 fF load of the specification, because the bottom plates of the decaps lay over the output tracks. In the extracted run at tt the corner pair at position 7 read -0.065 LSB, against +0.016 LSB on the schematic and +0.008 LSB with the output wiring capacitors taken out.
+     - costs a quarter of the corner_pair limit, and swing
+     - No cap_cmim plate is placed over an output or clock track, and the decaps sit beside the tracks instead. Output and clock tracks are spaced 1 um or more apart and from their shields, the outputs under the pairs and the clocks over them.
+     - The wiring of out_p and out_n fell from 54.1 and 53.7 fF to 40.9 and 40.5 fF in the sign-off extraction at 291d2dd (runs/adder.md), short of the aim of well under 30 fF. About 10.6 fF of it is the drain-to-source coupling of the pair fingers themselves. The corner-pair figure at tt needs the phase bench of the whole interpolator, not built yet.
+     - open
+   * - R23
+     - At tt the whole 0.86 mA of supply current flowed through a VDD track of 0.3 um Metal3, while the SG13G2 Process Specification, section 2.15, allows 0.6 mA at 105 C for that line. Sign-off does not check current density.
+     - reliability
+     - The layout helper sizes each supply, load and tail wire and each via array for its current, 25 % below the section 2.15 limits, and stops rather than draw a wire or via array that is too small.
+     - tests/test_draw.py for the layout helper. The review proposed solving the mean wire currents on the extracted network. That solve is not made, so the check covers the wires as drawn.
+     - closed for the drawn wires
+   * - R24
+     - Each load branch met VDD and its output through one via cut per level (21 and 40 ohm extracted), which put 30 ohm over the schematic at full steer. At ss_cold the on pair lost 21 mV of V_DS, 40 % of the headroom margin of R11. At full steer a bit-2 stack draws 0.48 mA, more than the 0.4 mA that one cut may carry.
+     - costs headroom margin
+     - Every rppd pad and riser level has four or more cuts, and the risers are 0.6 um wide.
+     - At 291d2dd the extraction adds 11 to 14 ohm to the 372 ohm schematic load at tt and ss_cold, against 30 to 35 ohm on the landed layout (runs/adder.md, adder_load bench).
+     - closed
+   * - R25
+     - Without a KLU option this ngspice falls back on Sparse 1.3, and the extracted adder bench then needed 63 to 127 s of CPU. The whole block would take 340 to 690 s a run, too slow for CI to end within 60 minutes on 2 cores.
+     - breaks the CI time limit
+     - Both sign-off configurations set ``options = "klu"``. In the cost study this gave the same measures in 15 to 27 s. The bench caps the step at 15 ps (R17).
+     - .ci/run reads the CPU time and time points of the adder bench at ss_cold from the log of the sign-off run itself. At 291d2dd the bench took 28.6 s of ngspice CPU and 1278 time points at ss_cold, and at tt KLU and Sparse 1.3 printed the same measures in 26 and 117 s (runs/adder.md). The run of the whole block against 70 s is not made yet.
+     - closed for the adder
+   * - R26
+     - On the extracted waveform at tt the FFT and zero-crossing phases stray up to 0.16 LSB from their mean, since the harmonics change with the code and the duty cycle shifts by up to 0.19 LSB. A 0.01 LSB agreement test would then always fail on the real waveform, and on ideal sines alone it would never catch the difference.
+     - blocks the FFT check
+     - On ideal sines the two methods must agree to 0.01 LSB and both read a 10 ps shift as 0.56 LSB. On the real waveform a difference over 0.3 LSB is flagged, and phase.duty_lsb is reported.
+     - The tests of the FFT check, with the fft_diff and duty figures printed by the phase bench. The FFT check belongs to the phase bench of the whole interpolator, not built yet.
+     - open
+   * - R27
+     - The adder does not settle within one period even with ideal bias. With ideal vtail and vcas, a 2-period window read up to 0.055 LSB away from an 8-period window at tt (code 1) and 0.046 LSB at ss_cold. That leaves 0.004 LSB of the 0.05 LSB dwell criterion of R16 for the real bias. 0.5 ns after the 0 to 7 step, code 7 was still 0.54 LSB late at every corner, with a 2 ps step cap as with 15 ps.
+     - breaks the history and dwell checks whatever the bias
+     - The adder must settle within one period. With ideal bias each code of the CI form has to read within 0.02 LSB of an 8-period window at tt, ss_cold and ff_hot. The history run steps through the codes in nominal order, one position at a time.
+     - The ideal-bias settling bench of the adder at three corners, followed by the history and dwell runs of the whole block. The settling bench is part of the steering work on the adder, not done yet.
+     - open
+   * - R28
+     - The CI count exceeded its budgets. 52 runs of 90 s need 39 minutes on 2 cores, more than the 35 minutes that the interpolator's sign-off had before DRC and extraction, and the history and integration runs were not counted. With 4-period windows the phase runs alone would reach 70 minutes.
+     - breaks the CI time limit
+     - The fujphasesizer architecture, section CI, now counts 59 runs, including history, integration, spec faults and the model check. It allows the interpolator's sign-off 40 minutes on 2 cores and a phase run 70 s of CPU at ss_cold, and keeps 2-period windows, which R27 makes possible.
+     - .ci/run prints the time of every step and the CPU time and time points of the adder bench. No CI run pinned to two cores has been made yet.
+     - open
+   * - R29
+     - A falling edge mistaken for a rising one passes the 0.3 LSB flag of the FFT check. On ideal sines the falling crossing lags by exactly half a period at every code, so it disappears with the common offset. On the extracted adder at tt the swap raised fft_diff only from 0.166 to 0.199 LSB, while the common offset moved from -0.047 to -13.94 LSB.
+     - the FFT check misses a swapped edge
+     - The common offset of the two methods is checked to be within 1 LSB before it is taken out. A test runs a copy of the deck switched to falling edges, which must fail.
+     - That test, next to the 0.01 LSB and 10 ps cases of R26. It comes with the FFT check, not built yet.
+     - open
+   * - R30
+     - On the extracted adder the step charge is about three times what the schematic draws. With an ideal vcas a bit-0 step took 50 to 63 fC at ss_cold and the 4 to 3 step 214 fC, enough to pull 2.7 pF down by 79 mV. To keep vcas within 8 mV (1 % of supply current), even an ideal exponential follower would need 172 uA at ss_cold and 267 uA at ff_hot, on top of the 2.18 mA that the test deck of the fujphasesizer architecture, section Measured here, already drew at ff_hot.
+     - breaks supply_current at ff_hot with a vcas driver
+     - Every fix is sized from the extracted step charge. The charge is reduced until a driver within the bias budget holds vcas to 8 mV, or the cascodes are left on and rail-to-rail switches steer the current, or a driver is given its own share of the current budget.
+     - A table of the adder's step charge at three corners, the history run and the supply row at ff_hot. They come with the steering work on the adder, not done yet.
      - open

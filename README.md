@@ -12,8 +12,10 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Phase figures (DNL, INL, corner pairs, swing, supply) | src/fujphasesizer/metrics.py | built |
 | First sizing from the design equations | src/fujphasesizer/equations.py, designs/cml_interpolator.toml | built |
 | Weighted adder netlist | generators/cml_adder.py | built |
-| Weighted adder layout | layout/cml_adder.py | built |
+| Weighted adder layout, with wires sized for their current | layout/cml_adder.py, layout/draw.py | built |
 | Weighted adder testbench | benches/adder.sp, benches/adder_post.py | built |
+| Load resistance testbench | benches/adder_load.sp | built |
+| Wiring capacitance and simulation cost readers | src/fujphasesizer/wiring.py, src/fujphasesizer/rusage.py | built |
 | Quadrant selectors, output buffer, bias, whole interpolator | | not built |
 | Divider | | not built |
 
@@ -35,20 +37,40 @@ Run the tests:
 make test
 ```
 
-Both commands create the two Python environments when they are missing. The main package runs in .venv with NumPy, SciPy, Optuna, Matplotlib and pytest. Hdl21 and ihp-hdl21 live in .venv-hdl21, because their pinned dependencies conflict with current NumPy and pydantic. The generators run there as separate processes.
+Both commands create the two Python environments when they are missing. The package is installed editable in .venv from pyproject.toml, with NumPy, SciPy, Optuna, Matplotlib, and pytest and the KLayout module for the tests, so its pins live in that file only. Hdl21 and ihp-hdl21 live in .venv-hdl21, because their pinned dependencies conflict with current NumPy and pydantic. The generators run there as separate processes.
+
+The command line is .venv/bin/fujphasesizer:
+
+| Command | What it does |
+|---|---|
+| fujphasesizer law | prints the ideal law of all 32 codes, its INL and DNL, and the quadrature budget |
+| fujphasesizer size | writes a sizing file from the design equations |
+| fujphasesizer wiring NETLIST NET ... | prints the wiring capacitance of each net of an extracted netlist, with `--difference A,B` for the difference of two nets |
+| fujphasesizer rusage LOG | prints the CPU time, time points and iterations of an ngspice run from its log |
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| make law | prints the ideal law of all 32 codes, its INL and DNL, and the quadrature budget |
+| make law | runs fujphasesizer law |
 | make size | writes designs/cml_interpolator.toml from the design equations |
 | make netlist | writes build/netlist/ from the sizing file |
 | make layout | writes build/gds/ from the sizing file with KLayout |
 
 ## Working on a bench
 
-`signoff sim signoff/cml_interpolator.toml adder --schematic --corner tt` runs one bench on the schematic netlist and prints its figures. Leave out `--schematic` to run it on the extracted netlist. The run folders are under build/signoff/.
+`signoff sim signoff/cml_interpolator.toml adder --schematic --corner tt` runs one bench on the schematic netlist and prints its figures. Leave out `--schematic` to run it on the extracted netlist. The run folders are under build/signoff/. Every configuration runs ngspice with the KLU solver, and each adder bench log ends with the run's rusage figures and its CPU time, which `fujphasesizer rusage` reads.
+
+The adder_load bench holds code 7 with static clocks and prints the resistance from VDD to each output at full steer. No row uses it, so `signoff run` leaves it out, and you run it with `signoff sim`.
+
+To see the wiring of a net, extract the cell and read the netlist:
+
+```
+signoff extract signoff/cml_interpolator.toml cml_adder
+.venv/bin/fujphasesizer wiring build/extracted/cml_adder.spice out_p out_n --difference out_p,out_n
+```
+
+The layout helper refuses a supply, load, tail or output wire or via array that would carry more than 75 % of its rating in the SG13G2 Process Specification, section 2.15, and the layout script then stops with the net, the width and the current.
 
 ## Repository layout
 
