@@ -80,7 +80,7 @@ The whole `signoff run signoff/cml_interpolator.toml` at 291d2dd took 41 s of wa
 | ff_cold | 28.93 | 1278 | 4118 |
 | ff_hot | 27.14 | 1278 | 3861 |
 
-The five corners ran side by side, so each CPU time includes some sharing of the machine. The counts of time points and iterations do not depend on that sharing.
+The five corners ran side by side, so each CPU time includes some sharing of the machine. The counts of time points and iterations do not depend on that sharing. In the .ci/run on a clean clone of e4c4fcd with an empty HOME, the same bench at ss_cold took 17.32 s of ngspice CPU with 1278 time points and 4104 iterations, and the interpolator's sign-off step took 29 s.
 
 ## Solver
 
