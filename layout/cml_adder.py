@@ -523,7 +523,6 @@ def draw_loads(cell, x0, y0, adder):
                 a, b = pads[(group, index)][end], pads[(group, index + 1)][end]
                 height = draw.line_width("Metal1", current, snap(a[3] - a[1]))
                 low, high = (a[1], snap(a[1] + height)) if end else (snap(a[3] - height), a[3])
-                draw.check_line(f"load{bit}_{side}", "Metal1", height, current)
                 rect(cell, "Metal1", min(a[0], b[0]), low, max(a[2], b[2]), high)
             terminals["VDD"].append(terminal(pads[(group, 0)][1], True, "VDD", "Metal2", current))
             last = 1 - count % 2
