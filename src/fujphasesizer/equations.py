@@ -51,7 +51,7 @@ class Targets:
     finger_width_um: float = 5.0
     tail_decap_pf: float = 1.0
     # Hold vcas against the gate charge of seven cascodes switching at once, with a plate
-    # low enough to pass under the clock pairs
+    # low enough to stay under the output tracks
     cascode_decap_pf: float = 2.7
     cascode_decap_height_um: float = 17.0
     # Pull the incoming cascode gate up fast and the outgoing one down slowly,
