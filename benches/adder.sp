@@ -59,6 +59,7 @@ vsel2 sel2 0 pwl(0 {vdd}
 
 * Bias replicas
 .include $ROOT/benches/adder_bias.spi
+xbias vddb vtail vcas adder_bias
 
 * Device under test and its loads
 xdut clk1_p clk1_n clk2_p clk2_n sel0 sel1 sel2 vtail vcas out_p out_n vdd 0 cml_adder

@@ -26,38 +26,43 @@ def build(sizing):
     """The weighted adder module for a sizing record."""
     adder = sizing["adder"]
     tail_size, cascode_size, pair_size = mos(adder["tail"]), mos(adder["cascode"]), mos(adder["pair"])
-    switch_pmos, switch_nmos = mos(adder["switch_pmos"]), mos(adder["switch_nmos"])
+    switch_size, hold_size = mos(adder["switch"]), mos(adder["hold"])
+    driver_pmos, driver_nmos = mos(adder["driver_pmos"]), mos(adder["driver_nmos"])
     inverter_pmos, inverter_nmos = mos(adder["inverter_pmos"]), mos(adder["inverter_nmos"])
     load_size = IhpResParams(w=adder["load"]["w_um"] * UM, l=adder["load"]["l_um"] * UM)
     tail_decap = IhpCapParams(w=adder["decap_vtail"]["w_um"] * UM, l=adder["decap_vtail"]["l_um"] * UM)
     cascode_decap = IhpCapParams(w=adder["decap_vcas"]["w_um"] * UM, l=adder["decap_vcas"]["l_um"] * UM)
 
     # Unit slice
+    # Keep the cascode on at vcas and steer its current with a switch to each pair. Hold the
+    # source of the off pair near VDD, because a floating source drifts for several periods.
     @h.module
     class cml_adder_slice:
         clk1_p, clk1_n, clk2_p, clk2_n = h.Ports(4)
-        steer1, steer2, vtail, out_p, out_n, VSS = h.Ports(6)
-        tail, source1, source2 = h.Signals(3)
+        steer1, steer2, vtail, vcas, out_p, out_n, VDD, VSS = h.Ports(8)
+        tail, cascode, source1, source2 = h.Signals(4)
         mtail = LV_NMOS(tail_size)(d=tail, g=vtail, s=VSS, b=VSS)
-        mcas1 = LV_NMOS(cascode_size)(d=source1, g=steer1, s=tail, b=VSS)
-        mcas2 = LV_NMOS(cascode_size)(d=source2, g=steer2, s=tail, b=VSS)
+        mcas = LV_NMOS(cascode_size)(d=cascode, g=vcas, s=tail, b=VSS)
+        msw1 = LV_NMOS(switch_size)(d=source1, g=steer1, s=cascode, b=VSS)
+        msw2 = LV_NMOS(switch_size)(d=source2, g=steer2, s=cascode, b=VSS)
+        mhold1 = LV_PMOS(hold_size)(d=source1, g=steer1, s=VDD, b=VDD)
+        mhold2 = LV_PMOS(hold_size)(d=source2, g=steer2, s=VDD, b=VDD)
         m1p = LV_NMOS(pair_size)(d=out_n, g=clk1_p, s=source1, b=VSS)
         m1n = LV_NMOS(pair_size)(d=out_p, g=clk1_n, s=source1, b=VSS)
         m2p = LV_NMOS(pair_size)(d=out_n, g=clk2_p, s=source2, b=VSS)
         m2n = LV_NMOS(pair_size)(d=out_p, g=clk2_n, s=source2, b=VSS)
 
-    # Cascode gate switches of one bit
-    # Tie the body of the vcas-side PMOS to vcas, since with its body at VDD it barely turns on
+    # Switch gate drivers of one bit, steer1 following sel and steer2 its complement
     @h.module
     class cml_adder_steer:
-        sel, vcas, steer1, steer2, VDD, VSS = h.Ports(6)
+        sel, steer1, steer2, VDD, VSS = h.Ports(5)
         selb = h.Signal()
         mpinv = LV_PMOS(inverter_pmos)(d=selb, g=sel, s=VDD, b=VDD)
         mninv = LV_NMOS(inverter_nmos)(d=selb, g=sel, s=VSS, b=VSS)
-        mp1 = LV_PMOS(switch_pmos)(d=steer1, g=selb, s=vcas, b=vcas)
-        mn1 = LV_NMOS(switch_nmos)(d=steer1, g=selb, s=VSS, b=VSS)
-        mp2 = LV_PMOS(switch_pmos)(d=steer2, g=sel, s=vcas, b=vcas)
-        mn2 = LV_NMOS(switch_nmos)(d=steer2, g=sel, s=VSS, b=VSS)
+        mp1 = LV_PMOS(driver_pmos)(d=steer1, g=selb, s=VDD, b=VDD)
+        mn1 = LV_NMOS(driver_nmos)(d=steer1, g=selb, s=VSS, b=VSS)
+        mp2 = LV_PMOS(driver_pmos)(d=steer2, g=sel, s=VDD, b=VDD)
+        mn2 = LV_NMOS(driver_nmos)(d=steer2, g=sel, s=VSS, b=VSS)
 
     # Top level
     top = h.Module(name="cml_adder")
@@ -67,7 +72,7 @@ def build(sizing):
         steer1 = top.add(h.Signal(name=f"steer1_{bit}"))
         steer2 = top.add(h.Signal(name=f"steer2_{bit}"))
         top.add(
-            cml_adder_steer()(sel=top.get(f"sel{bit}"), vcas=top.vcas, steer1=steer1, steer2=steer2, VDD=top.VDD, VSS=top.VSS),
+            cml_adder_steer()(sel=top.get(f"sel{bit}"), steer1=steer1, steer2=steer2, VDD=top.VDD, VSS=top.VSS),
             name=f"steer{bit}",
         )
 
@@ -76,8 +81,8 @@ def build(sizing):
             top.add(
                 cml_adder_slice()(
                     clk1_p=top.clk1_p, clk1_n=top.clk1_n, clk2_p=top.clk2_p, clk2_n=top.clk2_n,
-                    steer1=steer1, steer2=steer2, vtail=top.vtail,
-                    out_p=top.out_p, out_n=top.out_n, VSS=top.VSS,
+                    steer1=steer1, steer2=steer2, vtail=top.vtail, vcas=top.vcas,
+                    out_p=top.out_p, out_n=top.out_n, VDD=top.VDD, VSS=top.VSS,
                 ),
                 name=f"slice{bit}_{unit}",
             )

@@ -18,8 +18,8 @@ BITS = 3
 WIRE = 0.3
 TRACK_PITCH = 0.6
 
-# Steer tracks one um apart, because neighbouring steer nets swing in opposite directions and
-# every fF between them is charged from vcas at a code step
+# Steer tracks one um apart, because neighbouring steer nets swing rail to rail in opposite
+# directions
 STEER_PITCH = 1.3
 RING_GAP = 0.5
 ISOLATION_MARGIN = 0.6
@@ -27,8 +27,12 @@ ISOLBOX_RING = 1.05
 LOAD_PITCH = 3.0
 LOAD_RING_GAP = 1.0
 
-# Gap between the VDD and vcas well rings, NW.b1 plus both well margins
-WELL_SPACE = 2.3
+# Space from a switch active to the hold row's n-well, above the nmosi.c 0.39 um
+HOLD_WELL_SPACE = 0.4
+
+# Hold device to its source riser, and the least space between the two hold devices of a column
+HOLD_OFFSET = 0.2
+HOLD_SPACE = 0.24
 
 # Metal5 bottom plate beyond the MIM on every side
 MIM_PLATE_MARGIN = 0.6
@@ -107,6 +111,8 @@ def column_geometry(adder):
     order = pair_order(int(pair["ng"]))
     pair_width = snap(pair["l_um"] + 0.38 + 0.3)
     cascode_width = device_width(adder["cascode"])
+    switch_width = device_width(adder["switch"])
+    hold_width = device_width(adder["hold"])
     tail_width = device_width(adder["tail"])
 
     # Single-finger clock pair devices, each block of one pair around its own centre
@@ -116,8 +122,8 @@ def column_geometry(adder):
     half = len(order) // 2
 
     # Drop each output between two of its own drains, out_n also at the column edges beside the
-    # outermost fingers. Lift the sources in the gap between two source strips nearest each cascode
-    # that keeps clear of the cascode gate riser.
+    # outermost fingers. Lift the sources in the gap between two source strips nearest each switch
+    # that keeps clear of the switch gate riser.
     def gap(index):
         return snap(pairs[index] + pair_width + PAIR_GAP / 2)
 
@@ -125,14 +131,26 @@ def column_geometry(adder):
     for index in range(len(order) - 1):
         if order[index][1] == order[index + 1][1]:
             drops["out_n" if order[index][1] == "p" else "out_p"].append(gap(index))
-    cascodes = [snap(centre - 1.0 - cascode_width), snap(centre + 1.0)]
+    switches = [snap(centre - 1.0 - switch_width), snap(centre + 1.0)]
     sources = []
-    for block, cascode in zip((range(0, half - 1, 2), range(half, 2 * half - 1, 2)), cascodes):
-        middle = cascode + cascode_width / 2
+    for block, switch in zip((range(0, half - 1, 2), range(half, 2 * half - 1, 2)), switches):
+        middle = switch + switch_width / 2
         clear = [gap(index) for index in block if abs(gap(index) - middle) >= RISER_CLEARANCE]
         if not clear:
-            raise LayoutError("no source strip gap clears the cascode gate riser")
+            raise LayoutError("no source strip gap clears the switch gate riser")
         sources.append(min(clear, key=lambda x: abs(x - middle)))
+
+    # Put each hold device inside its source riser, clear of the other hold and of the switch gate
+    # risers, which its drain bar would otherwise touch
+    holds = [snap(sources[0] + WIRE / 2 + HOLD_OFFSET), snap(sources[1] - WIRE / 2 - HOLD_OFFSET - hold_width)]
+    clearance = HOLD_SPACE + WIRE / 2 + 0.1
+    spans = [(x, x + hold_width) for x in holds]
+    risers = [x + switch_width / 2 for x in switches]
+    crowded = spans[0][1] + HOLD_SPACE > spans[1][0] + 1e-6 or any(
+        left - clearance < riser < right + clearance - 1e-6 for left, right in spans for riser in risers
+    )
+    if crowded:
+        raise LayoutError("the hold devices do not fit between the source and switch gate risers")
 
     return {
         "pitch": pitch,
@@ -140,8 +158,11 @@ def column_geometry(adder):
         "order": order,
         "pairs": pairs,
         "drops": drops,
-        "cascodes": cascodes,
+        "cascode": snap(centre - cascode_width / 2),
         "cascode_width": cascode_width,
+        "switches": switches,
+        "switch_width": switch_width,
+        "holds": holds,
         "source_first": sources[0],
         "source_second": sources[1],
         "tail": snap(centre - tail_width / 2),
@@ -176,9 +197,18 @@ def core_rows(adder):
     tail_top = rows["tail"] + finger(adder["tail"])
     tracks = {"vtail": snap(tail_top + draw.GATE_EXTENSION + draw.STRAP_POLY / 2)}
     rows["cascode"] = snap(tail_top + strap + 1.26)
+    cascode_top = rows["cascode"] + finger(adder["cascode"])
+    tracks["vcas"] = snap(cascode_top + draw.GATE_EXTENSION + draw.STRAP_POLY / 2)
+    rows["switch"] = snap(cascode_top + strap + 1.26)
 
-    # Steer tracks between the cascodes and the output tracks
-    first = rows["cascode"] + finger(adder["cascode"]) + strap + 0.5
+    # Hold row in its own n-well ring above the switches, gates at the bottom
+    switch_top = rows["switch"] + finger(adder["switch"])
+    rows["hold_ring"] = snap(max(switch_top + strap + 0.4, switch_top + HOLD_WELL_SPACE + draw.WELL_MARGIN))
+    rows["hold"] = snap(rows["hold_ring"] + ring + RING_GAP + strap)
+    rows["hold_ring_top"] = snap(rows["hold"] + finger(adder["hold"]) + draw.SOURCE_GAP + draw.STRAP_METAL + RING_GAP + ring)
+
+    # Steer tracks between the hold row and the output tracks
+    first = rows["hold_ring_top"] + 0.5
     for index, name in enumerate(STEER_TRACKS):
         tracks[name] = snap(first + index * STEER_PITCH)
 
@@ -212,52 +242,83 @@ def to_track(cell, bottom, x, y, track, net=None, current_ma=None):
 def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
     """Draw one unit slice, or a dummy column when bit is None, and return its devices, clock pair
     centroids and output drops."""
-    tail, cascode, pair = adder["tail"], adder["cascode"], adder["pair"]
+    tail, cascode, switch, hold, pair = (adder[name] for name in ("tail", "cascode", "switch", "hold", "pair"))
     dummy = bit is None
     unit = unit_ma(adder)
     order = geometry["order"]
 
-    # Place the tail, the steering cascodes and the clock pair fingers
+    # Place the tail, the cascode, the switches, the hold devices and the clock pair fingers
     # Put out_n drains low and out_p drains high in the active, so that each has its own Metal2 bus.
     mtail = draw.mos(cell, "nmos", x0 + geometry["tail"], rows["tail"], tail["w_um"], tail["l_um"], tail["ng"], dummy=dummy)
-    cascodes = [
-        draw.mos(cell, "nmos", x0 + x, rows["cascode"], cascode["w_um"], cascode["l_um"], cascode["ng"], dummy=dummy)
-        for x in geometry["cascodes"]
+    mcascode = draw.mos(cell, "nmos", x0 + geometry["cascode"], rows["cascode"], cascode["w_um"], cascode["l_um"],
+                        cascode["ng"], dummy=dummy)
+    switches = [
+        draw.mos(cell, "nmos", x0 + x, rows["switch"], switch["w_um"], switch["l_um"], switch["ng"], dummy=dummy)
+        for x in geometry["switches"]
     ]
     fingers = [
         draw.mos(cell, "nmos", x0 + x, rows["pair"], finger(pair), pair["l_um"], 1, dummy=dummy,
                  drain_level=DRAIN_LOW if polarity == "p" else DRAIN_HIGH, flip=flipped)
         for x, (_, polarity, flipped) in zip(geometry["pairs"], order)
     ]
+    devices = [mtail, mcascode] + switches + fingers
     if dummy:
-        return [mtail] + cascodes + fingers, {}, {}
+        return devices, {}, {}
 
-    # Tail drain up to the cascode sources
-    source_y = centre_y(cascodes[0].source)
-    taps = [x0 + geometry["cascodes"][0] - 0.4, x0 + geometry["cascodes"][1] + geometry["cascode_width"] + 0.4]
-    hwire(cell, "Metal1", taps[0] - 0.145, taps[1] + 0.145, source_y, draw.STRAP_METAL, net="tail", current_ma=unit)
-    for x in taps:
+    # Tail drain up to the cascode source
+    source_y = centre_y(mcascode.source)
+    left, right = x0 + geometry["cascode"] - 0.4, x0 + geometry["cascode"] + geometry["cascode_width"] + 0.4
+    hwire(cell, "Metal1", left - 0.145, right + 0.145, source_y, draw.STRAP_METAL, net="tail", current_ma=unit)
+    for x in (left, right):
         vwire(cell, "Metal2", x, centre_y(mtail.drain) - 0.145, source_y + 0.15, WIRE, net="tail", current_ma=unit / 2)
         via(cell, "Metal1", "Metal2", x, source_y, bottom_pad=False, top_pad=False, net="tail", current_ma=unit / 2)
 
-    # Tail gate up to the vtail track
+    # Tail gate to the vtail track and cascode gate to the vcas track
     via(cell, "Metal1", "Metal3", x0 + geometry["centre"], centre_y(mtail.gate), bottom_pad=False)
     hwire(cell, "Metal3", x0 - 0.01, x0 + geometry["pitch"] + 0.01, tracks["vtail"], WIRE)
+    via(cell, "Metal1", "Metal3", x0 + geometry["centre"], centre_y(mcascode.gate), bottom_pad=False)
+    hwire(cell, "Metal3", x0 - 0.01, x0 + geometry["pitch"] + 0.01, tracks["vcas"], WIRE)
 
-    # Cascode drains up to the source bar of each block
+    # Cascode drain up to the source bar of each switch
+    drain_y = centre_y(mcascode.drain)
+    rect(cell, "Metal2", left - WIRE / 2, mcascode.drain[1], right + WIRE / 2, mcascode.drain[3])
+    for x, device in zip((left, right), switches):
+        y = centre_y(device.source)
+        vwire(cell, "Metal2", x, drain_y, y + 0.15, WIRE, net="cascode", current_ma=unit)
+        via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, top_pad=False, net="cascode", current_ma=unit)
+
+    # Switch drains up to the source bar of each block
     half = len(order) // 2
-    for device, block, x in ((cascodes[0], fingers[:half], geometry["source_first"]),
-                             (cascodes[1], fingers[half:], geometry["source_second"])):
+    risers = {}
+    for device, block, x in ((switches[0], fingers[:half], geometry["source_first"]),
+                             (switches[1], fingers[half:], geometry["source_second"])):
         x, y = x0 + x, centre_y(block[0].source)
         hwire(cell, "Metal1", block[0].source[0], block[-1].source[2], y, draw.STRAP_METAL, net="source", current_ma=unit)
         rect(cell, "Metal2", min(device.drain[0], x - WIRE / 2), device.drain[1], max(device.drain[2], x + WIRE / 2), device.drain[3])
         vwire(cell, "Metal2", x, centre_y(device.drain), y + 0.15, WIRE, net="source", current_ma=unit)
         via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, top_pad=False, net="source", current_ma=unit)
+        risers[device.centre] = x
 
-    # Cascode gates to the steer tracks, steer2 first in a mirrored column
+    # Switch gates to the steer tracks, steer2 first in a mirrored column
     sides = (2, 1) if mirrored else (1, 2)
-    for device, side in zip(cascodes, sides):
+    for device, side in zip(switches, sides):
         to_track(cell, "Metal1", device.centre, centre_y(device.gate), tracks[f"steer{side}_{bit}"])
+
+    # Hold devices on the source risers, each gated from its own switch riser
+    # Mirror the first, so that each drain faces its source riser.
+    for index, (device, x) in enumerate(zip(switches, geometry["holds"])):
+        source_x = risers[device.centre]
+        mhold = draw.mos(cell, "pmos", x0 + x, rows["hold"], hold["w_um"], hold["l_um"], hold["ng"],
+                         gate_side="bottom", flip=index == 0)
+        rect(cell, "Metal2", min(mhold.drain[0], source_x), mhold.drain[1], max(mhold.drain[2], source_x), mhold.drain[3])
+        gate_y = centre_y(mhold.gate)
+        rect(cell, "Metal1", min(mhold.gate[0], device.centre - 0.145), mhold.gate[1],
+             max(mhold.gate[2], device.centre + 0.145), mhold.gate[3])
+        via(cell, "Metal1", "Metal2", device.centre, gate_y, bottom_pad=False, top_pad=False)
+
+        # Tie the hold source to the top of the n-well ring
+        middle = snap((mhold.source[0] + mhold.source[2]) / 2)
+        rect(cell, "Metal1", middle - 0.13, mhold.source[1], middle + 0.13, rows["hold_ring_top"] - draw.TAP_WIDTH)
 
     # Join the out_p drains on one high bus and each run of out_n drains on a low one
     # Draw the drops at the column edges from both sides, so that neighbouring columns share them.
@@ -296,7 +357,7 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
             partner = clock.replace("clk1", "clk2")
             vwire(cell, "Metal2", x, tracks[clock], tracks[partner] + 0.15, WIRE)
     centroids = {clock: sum(values) / len(values) for clock, values in centroids.items()}
-    return [mtail] + cascodes + fingers, centroids, drops
+    return devices, centroids, drops
 
 
 def draw_core(cell, x0, y0, adder):
@@ -339,14 +400,20 @@ def draw_core(cell, x0, y0, adder):
     rect(cell, "Metal1", x0 + ring, y0 + ring, right, bus[3])
     draw.via_array(cell, "Metal1", "Metal4", *bus, net="VSS", current_ma=7 * unit_ma(adder))
 
-    # Dummy cascodes and pairs to the ring
+    # Hold row n-well ring over the seven slices
+    hold_ring = (snap(left + geometry["pitch"] + 0.3), rows["hold_ring"],
+                 snap(left + (len(COLUMNS) - 1) * geometry["pitch"] - 0.3), rows["hold_ring_top"])
+    draw.n_ring(cell, *hold_ring)
+
+    # Dummy cascodes, switches and pairs to the ring
     for devices, side in ((columns[0], x0 + ring), (columns[-1], right)):
-        for group in (devices[1:3], devices[3:]):
+        for group in (devices[1:2], devices[2:4], devices[4:]):
             low = min([side] + [device.source[0] for device in group])
             high = max([side] + [device.source[2] for device in group])
             rect(cell, "Metal1", low, group[0].source[1], high, group[0].source[3])
     return {
         "ring": outline,
+        "hold_ring": hold_ring,
         "tracks": tracks,
         "widths": widths,
         "first_column": left + geometry["pitch"],
@@ -359,17 +426,17 @@ def draw_core(cell, x0, y0, adder):
 
 
 def steer_columns():
-    """Switch columns from the left, the VDD inverters first, then the vcas switches."""
+    """Driver columns from the left, the select inverters first, then the switch gate drivers."""
     return [("inverter", bit) for bit in range(BITS)] + [
         (role, bit) for bit in range(BITS) for role in ("steer1", "steer2")
     ]
 
 
 def draw_steer(cell, x0, y0, adder):
-    """Draw the cascode gate switches of every bit, PMOS row above NMOS row."""
+    """Draw the switch gate drivers of every bit, PMOS row above NMOS row."""
     sizes = {
         "inverter": (adder["inverter_pmos"], adder["inverter_nmos"]),
-        "steer": (adder["switch_pmos"], adder["switch_nmos"]),
+        "steer": (adder["driver_pmos"], adder["driver_nmos"]),
     }
     pmos = max((pair[0] for pair in sizes.values()), key=finger)
     nmos = max((pair[1] for pair in sizes.values()), key=finger)
@@ -379,13 +446,9 @@ def draw_steer(cell, x0, y0, adder):
     pitch = snap(width + 1.2)
     columns = steer_columns()
 
-    # Column centres, with the well break after the inverters
+    # Column centres
     first = snap(x0 + ring + 1.0 + width / 2)
-    centres = [snap(first + index * pitch) for index in range(BITS)]
-    vdd_right = snap(centres[-1] + width / 2 + 1.4 + ring)
-    vcas_left = snap(vdd_right + WELL_SPACE)
-    first = snap(vcas_left + ring + 1.0 + width / 2)
-    centres += [snap(first + index * pitch) for index in range(len(columns) - BITS)]
+    centres = [snap(first + index * pitch) for index in range(len(columns))]
     right = snap(centres[-1] + width / 2 + 1.4)
 
     # Rows from the bottom: NMOS, select tracks, PMOS, well ring top
@@ -401,10 +464,9 @@ def draw_steer(cell, x0, y0, adder):
     well_top = snap(pmos_y + finger(pmos) + draw.SOURCE_GAP + draw.STRAP_METAL + RING_GAP + ring)
     vcas_y = snap(well_top - ring / 2)
 
-    # Guard rings, one n-well on VDD and one on vcas
+    # Guard rings, the n-well on VDD
     draw.p_ring(cell, x0, y0, right + ring, ring_top + ring)
-    draw.n_ring(cell, x0, well_ring, vdd_right, well_top)
-    draw.n_ring(cell, vcas_left, well_ring, right + ring, well_top)
+    draw.n_ring(cell, x0, well_ring, right + ring, well_top)
     rect(cell, "Metal1", x0 + ring, y0 + ring, right, nmos_y - draw.SOURCE_GAP)
 
     # Place the NMOS and PMOS of every column on a common centre
@@ -427,8 +489,6 @@ def draw_steer(cell, x0, y0, adder):
         # Tie the PMOS source to the top of its well ring
         source_x = snap((high.source[0] + high.source[2]) / 2)
         rect(cell, "Metal1", source_x - 0.13, high.source[1], source_x + 0.13, well_top - ring)
-        if role != "inverter":
-            via(cell, "Metal1", "Metal2", source_x, vcas_y, bottom_pad=False, top_pad=False)
         pins[(role, bit)] = (centre, drain_x)
 
     # Wire sel and selb of every bit on their own tracks
@@ -445,16 +505,14 @@ def draw_steer(cell, x0, y0, adder):
             outputs[name] = (x, out_y)
         selects[f"sel{bit}"] = (gate0 - 0.145, sel_y - WIRE / 2, gate2 + 0.145, sel_y + WIRE / 2)
 
-    # vcas line over the top of both wells
+    # vcas line over the top of the well, on to the core
     hwire(cell, "Metal2", x0 - 0.2, right + ring, vcas_y, WIRE)
     return {
         "p_ring": (x0, y0, right + ring, ring_top + ring),
-        "vdd_ring": (x0, well_ring, vdd_right, well_top),
-        "vcas_ring": (vcas_left, well_ring, right + ring, well_top),
+        "vdd_ring": (x0, well_ring, right + ring, well_top),
         "outputs": outputs,
         "selects": selects,
         "vcas_y": vcas_y,
-        "vcas_x": snap((vdd_right + vcas_left) / 2),
     }
 
 
@@ -546,9 +604,9 @@ def cml_adder(sizing, layout):
     full = 7 * unit_ma(adder)
     plate = MIM_PLATE_MARGIN
 
-    # Cascode gate switches on the left
+    # Switch gate drivers on the left
     steer = draw_steer(cell, 2.0, base, adder)
-    steer_right = steer["vcas_ring"][2]
+    steer_right = steer["vdd_ring"][2]
 
     # Capacitor outlines, vcas along the bottom and vtail above the switches with the plates joined
     # Keep the Metal5 plates clear of the stack pads at STACK_X, by the Metal5 space of wide plates.
@@ -615,13 +673,19 @@ def cml_adder(sizing, layout):
         draw.via_array(cell, "Metal2", "Metal3", x - RISER_PAD / 2, vdd_y - RISER_PAD / 2, x + RISER_PAD / 2,
                        vdd_y + RISER_PAD / 2, net="VDD", current_ma=current, least=LEAST_CUTS)
 
-    # VDD down to the inverter n-well ring and the isolbox ring
+    # VDD down to the driver n-well ring and the isolbox ring
     well_y = snap((steer["vdd_ring"][1] + steer["vdd_ring"][3]) / 2)
-    isolbox_y = snap((tracks["vtail"] + tracks["steer1_0"]) / 2)
+    hold_ring = core["hold_ring"]
+    isolbox_y = snap((hold_ring[1] + hold_ring[3]) / 2)
     for x, y in ((vdd_x, well_y), (isolbox_x, isolbox_y)):
         via(cell, "Metal1", "Metal4", x, y, bottom_pad=False)
         vwire(cell, "Metal4", x, y - 0.145, vdd_y + 0.145, WIRE)
         via(cell, "Metal3", "Metal4", x, vdd_y, bottom_pad=False, top_pad=False)
+
+    # VDD on to the hold row ring
+    hold_x = snap(hold_ring[2] - ring / 2)
+    hwire(cell, "Metal3", hold_x - 0.145, isolbox_x, isolbox_y, WIRE)
+    via(cell, "Metal1", "Metal3", hold_x, isolbox_y, bottom_pad=False, top_pad=False)
 
     # VSS from the core bus to the switch p+ ring
     bus = core["bus"]
@@ -646,18 +710,29 @@ def cml_adder(sizing, layout):
     vcas_cap = draw_decap(cell, vcas_box[0], vcas_box[1], vcas_size)
     vtail_cap = draw_decap(cell, vtail_box[0], vtail_box[1], vtail_size)
 
-    # Top plates out on TopMetal1 and down, vcas left of the switches and vtail beside the core
+    # Top plates out on TopMetal1 and down, vcas left of the drivers and vtail beside the core
     half = draw.TOP_VIA_PAD_TM1 / 2
     vcas_y = steer["vcas_y"]
     vtail_strap = snap(vtail_cap[1] + 2.0)
+    # Drop the vcas stack below the top edge of its plate, so that the strap leaves no narrow notch
+    stack_y = snap(min(vcas_y, vcas_cap[3] - 0.41 - half - 0.2))
     hwire(cell, "Metal2", STACK_X - 0.15, sx1, vcas_y, WIRE)
-    via(cell, "Metal2", "TopMetal1", STACK_X, vcas_y)
-    rect(cell, "TopMetal1", STACK_X - half, vcas_y - half, vcas_cap[0] + 1.0, vcas_y + half)
+    vwire(cell, "Metal2", STACK_X, stack_y - 0.15, vcas_y + 0.15, WIRE)
+    via(cell, "Metal2", "TopMetal1", STACK_X, stack_y)
+    rect(cell, "TopMetal1", STACK_X - half, stack_y - half, vcas_cap[0] + 1.0, stack_y + half)
     hwire(cell, "Metal3", vtail_x - 0.145, core["first_column"] + 0.01, tracks["vtail"], WIRE)
     via(cell, "Metal3", "Metal4", vtail_x, tracks["vtail"], bottom_pad=False)
     vwire(cell, "Metal4", vtail_x, tracks["vtail"] - 0.145, vtail_strap, WIRE)
     via(cell, "Metal4", "TopMetal1", vtail_x, vtail_strap)
     rect(cell, "TopMetal1", vtail_cap[2] - 1.0, vtail_strap - half, vtail_x + half, vtail_strap + half)
+
+    # vcas line from the drivers up to the vcas track of the core, left of the vtail stack
+    vcas_x = snap(vtail_x - 0.8)
+    hwire(cell, "Metal2", sx2 - 0.2, vcas_x + 0.145, vcas_y, WIRE)
+    via(cell, "Metal2", "Metal4", vcas_x, vcas_y, bottom_pad=False)
+    vwire(cell, "Metal4", vcas_x, min(vcas_y, tracks["vcas"]) - 0.145, max(vcas_y, tracks["vcas"]) + 0.145, WIRE)
+    via(cell, "Metal3", "Metal4", vcas_x, tracks["vcas"], bottom_pad=False)
+    hwire(cell, "Metal3", vcas_x - 0.145, core["first_column"] + 0.01, tracks["vcas"], WIRE)
 
     # vcas bottom plate down to the VSS bus, and the vtail plate joined to it across the gap
     x1, x2 = max(vcas_cap[0] - plate, bus[0]) + 0.2, min(vcas_cap[2] + plate, bus[2]) - 0.2

@@ -38,6 +38,15 @@ def test_tail_and_decap_by_hand():
     assert (side - 1) ** 2 * 1.5e-3 * 0.9 < 1.0
 
 
+def test_cascode_and_switch_by_hand():
+    # W = 2 * 140 * 0.13 / (300 * 0.072^2) = 23.40 um, rounded up to 24 um in six 4 um fingers
+    assert equations.saturation_width_um(140.0, 0.13, 0.072, 300.0) == pytest.approx(23.40, abs=0.01)
+    sizing = equations.first_sizing()
+    assert sizing["adder.cascode"] == {"w_um": 24.0, "l_um": 0.13, "ng": 6}
+    assert sizing["adder.switch"] == {"w_um": 8.0, "l_um": 0.13, "ng": 2}
+    assert sizing["adder.hold"]["w_um"] == 2.0
+
+
 def test_sizing_round_trip(tmp_path):
     path = tmp_path / "sizing.toml"
     equations.write_sizing(equations.first_sizing(), path)
@@ -65,7 +74,9 @@ def write_changed(tmp_path, old, new):
         ("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
         ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 6", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
         ("[adder.cascode]", "[adder.other]", "missing table \\[adder.cascode\\]"),
-        ("ng = 2\n", "", "missing key adder.cascode.ng"),
+        ("[adder.cascode]\nw_um = 24.0\nl_um = 0.13\nng = 6\n", "[adder.cascode]\nw_um = 24.0\nl_um = 0.13\n",
+         "missing key adder.cascode.ng"),
+        ("[adder.hold]", "[adder.keep]", "missing table \\[adder.hold\\]"),
     ],
 )
 def test_bad_sizing_names_the_key(tmp_path, old, new, message):

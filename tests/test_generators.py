@@ -49,8 +49,28 @@ def test_adder_device_counts(adder_netlist):
     assert models.count("cml_adder_steer") == 3
     assert models.count("rppd") == 14
     assert models.count("cap_cmim") == 2
-    assert len(instances(adder_netlist, "cml_adder_slice")) == 7
+    assert len(instances(adder_netlist, "cml_adder_slice")) == 10
     assert len(instances(adder_netlist, "cml_adder_steer")) == 6
+
+
+def test_slice_steers_through_switches_with_holds(adder_netlist):
+    cards = {card[0]: card for card in instances(adder_netlist, "cml_adder_slice")}
+    print("generators: slice cascode on vcas, switches and holds on the steer nets")
+
+    # Check drain, gate and source of the steering path
+    assert cards["xmcas"][1:4] == ["cascode", "vcas", "tail"]
+    assert cards["xmsw1"][1:4] == ["source1", "steer1", "cascode"]
+    assert cards["xmsw2"][1:4] == ["source2", "steer2", "cascode"]
+    assert cards["xmhold1"][1:5] == ["source1", "steer1", "VDD", "VDD"]
+    assert cards["xmhold2"][1:5] == ["source2", "steer2", "VDD", "VDD"]
+    assert "sg13_lv_pmos" in cards["xmhold1"] and "sg13_lv_nmos" in cards["xmsw1"]
+
+
+def test_drivers_swing_rail_to_rail(adder_netlist):
+    cards = {card[0]: card for card in instances(adder_netlist, "cml_adder_steer")}
+    for name in ("xmp1", "xmp2", "xmpinv"):
+        assert cards[name][3:5] == ["VDD", "VDD"]
+    assert not any("vcas" in card for card in cards.values())
 
 
 def test_no_multiplier_on_own_subcircuits(adder_netlist):

@@ -60,6 +60,21 @@ def test_odd_pair_fingers_are_refused(tmp_path):
     assert "adder.pair.ng = 3 is odd" in done.stderr
 
 
+@pytest.mark.parametrize("length, fits", [(0.23, True), (0.24, False)])
+def test_hold_devices_clear_the_switch_gate_risers(length, fits):
+    # A two-finger hold of 0.23 um is 1.52 um wide and ends 0.49 um short of the switch gate riser
+    print(f"layout: two-finger hold devices of {length} um length")
+    adder = cml_adder.read_sizing(SIZING)["adder"]
+    adder["hold"].update(ng=2, l_um=length)
+    if fits:
+        geometry = cml_adder.column_geometry(adder)
+        riser = geometry["switches"][0] + geometry["switch_width"] / 2
+        assert riser - (geometry["holds"][0] + 1.52) == pytest.approx(0.49, abs=1e-6)
+    else:
+        with pytest.raises(cml_adder.LayoutError, match="hold devices do not fit"):
+            cml_adder.column_geometry(adder)
+
+
 def test_missing_sizing_fails(tmp_path):
     print("layout: missing sizing file")
     done = draw(tmp_path / "absent.toml", tmp_path / "cml_adder.gds")

@@ -42,7 +42,10 @@ class Targets:
     reference_offset_dnl_lsb: float = 0.2
     pair_source_v: float = 0.335
     cascode_vds_v: float = 0.15
-    cascode_vdsat_v: float = 0.13
+    # Square-law target for the cascode, kept low so that the cascode holds its margin above the
+    # steering switch drop at ss_cold
+    cascode_vdsat_v: float = 0.072
+    cascode_fingers: int = 6
     tail_margin_v: float = 0.06
     tail_length_um: float = 0.5
     cascode_length_um: float = 0.13
@@ -54,13 +57,17 @@ class Targets:
     # low enough to stay under the output tracks
     cascode_decap_pf: float = 2.7
     cascode_decap_height_um: float = 17.0
-    # Pull the incoming cascode gate up fast and the outgoing one down slowly,
-    # so that the tail current always has a path while the code changes
-    switch_pmos_w_um: float = 8.0
-    switch_nmos_w_um: float = 1.0
-    switch_nmos_l_um: float = 0.5
+    # Steering switches between the cascode and the pair sources, wide for a small triode drop
+    switch_w_um: float = 8.0
+    switch_fingers: int = 2
+    # Drive the switch gates rail to rail, pulling up faster than down, so that the incoming
+    # switch is on before the outgoing one opens
+    driver_pmos_w_um: float = 8.0
+    driver_nmos_w_um: float = 4.0
     inverter_pmos_w_um: float = 2.0
     inverter_nmos_w_um: float = 1.0
+    # Hold PMOS that keeps an off pair's source near VDD
+    hold_w_um: float = 2.0
 
 
 def round_up(value, step):
@@ -149,18 +156,20 @@ def first_sizing(targets=Targets()):
             "tail_vdsat_mv": round(1000 * tail_vdsat, 1),
         },
         "adder.tail": device(tail_w, targets.tail_length_um, fingers(tail_w, targets.finger_width_um)),
-        "adder.cascode": device(cascode_w, targets.cascode_length_um, fingers(cascode_w, targets.finger_width_um)),
+        "adder.cascode": device(cascode_w, targets.cascode_length_um, targets.cascode_fingers),
         "adder.pair": device(pair_w, targets.pair_length_um, fingers(pair_w, targets.finger_width_um)),
         "adder.load": {
             "r0_ohm": round(r0, 1),
             "w_um": targets.load_width_um,
             "l_um": rppd_length_um(r0, targets.load_width_um),
         },
-        "adder.switch_pmos": device(
-            targets.switch_pmos_w_um, MOS_MIN_L_UM, fingers(targets.switch_pmos_w_um, targets.finger_width_um)
+        "adder.switch": device(targets.switch_w_um, MOS_MIN_L_UM, targets.switch_fingers),
+        "adder.hold": device(targets.hold_w_um, MOS_MIN_L_UM, 1),
+        "adder.driver_pmos": device(
+            targets.driver_pmos_w_um, MOS_MIN_L_UM, fingers(targets.driver_pmos_w_um, targets.finger_width_um)
         ),
-        "adder.switch_nmos": device(
-            targets.switch_nmos_w_um, targets.switch_nmos_l_um, fingers(targets.switch_nmos_w_um, targets.finger_width_um)
+        "adder.driver_nmos": device(
+            targets.driver_nmos_w_um, MOS_MIN_L_UM, fingers(targets.driver_nmos_w_um, targets.finger_width_um)
         ),
         "adder.inverter_pmos": device(targets.inverter_pmos_w_um, MOS_MIN_L_UM, 1),
         "adder.inverter_nmos": device(targets.inverter_nmos_w_um, MOS_MIN_L_UM, 1),
@@ -205,7 +214,7 @@ def write_sizing(sizing, path):
 # Required keys and kit ranges
 MOS_TABLES = [
     "adder.tail", "adder.cascode", "adder.pair",
-    "adder.switch_pmos", "adder.switch_nmos", "adder.inverter_pmos", "adder.inverter_nmos",
+    "adder.switch", "adder.hold", "adder.driver_pmos", "adder.driver_nmos", "adder.inverter_pmos", "adder.inverter_nmos",
 ]
 
 

@@ -2,7 +2,7 @@
 
 fujphasesizer sizes current-mode-logic (CML) clock blocks on IHP SG13G2 at 1.2 V and carries them through layout and sign-off. Its block is a 5-bit CML phase interpolator. It takes the quadrature phases I, Ibar, Q and Qbar of a 2 GHz clock and returns one differential clock whose phase is set by a 5-bit code in 28 steps of 360/28 degrees. A CML divide-by-two makes I and Q from a 4 GHz master clock and is sized with it.
 
-The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing.
+The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing. Each slice keeps its cascode on at vcas and steers the current with a pair of NMOS switches whose gates swing rail to rail, and a small PMOS holds the source of the off pair near VDD, so that a code step settles within one period and draws almost no charge from vcas.
 
 ## What is built
 
@@ -15,6 +15,9 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Weighted adder layout, with wires sized for their current | layout/cml_adder.py, layout/draw.py | built |
 | Weighted adder testbench | benches/adder.sp, benches/adder_post.py | built |
 | Load resistance testbench | benches/adder_load.sp | built |
+| Settling testbench, 2-period against 8-period windows on held bias | benches/adder_settle.sp, benches/adder_settle_post.py | built |
+| Operating point testbench, headroom margins of the stack | benches/adder_op.sp | built |
+| Bench bias replicas | benches/adder_bias.spi | built |
 | Wiring capacitance and simulation cost readers | src/fujphasesizer/wiring.py, src/fujphasesizer/rusage.py | built |
 | Quadrant selectors, output buffer, bias, whole interpolator | | not built |
 | Divider | | not built |
@@ -62,6 +65,18 @@ Other targets:
 `signoff sim signoff/cml_interpolator.toml adder --schematic --corner tt` runs one bench on the schematic netlist and prints its figures. Leave out `--schematic` to run it on the extracted netlist. The run folders are under build/signoff/. Every configuration runs ngspice with the KLU solver, and each adder bench log ends with the run's rusage figures and its CPU time, which `fujphasesizer rusage` reads.
 
 The adder_load bench holds code 7 with static clocks and prints the resistance from VDD to each output at full steer. No row uses it, so `signoff run` leaves it out, and you run it with `signoff sim`.
+
+The adder_settle bench holds vtail and vcas with ideal sources at the operating point of the bench's bias replicas. It runs the eight codes of quadrant 0 in 2-period windows, the form of the CI phase bench, and then in 8-period windows, in one transient. Its post script prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| adder_settle.settle_lsb | largest phase difference of a code between the two forms, judged by the row adder_settle |
+| adder_settle.settle_code | the code of that difference |
+| adder_settle.step_charge_bit0_fc | charge drawn from vcas over the window after the 7 to 6 step |
+| adder_settle.step_charge_bits01_fc | the same after the 6 to 5 step |
+| adder_settle.step_charge_4to3_fc | the same after the 4 to 3 step, where every slice swaps |
+
+The adder_op bench holds code 7 with both clock pairs at their crossing and prints V_DS less the saturation voltage (PSP vdss) of the tail, the cascode and the switch of two slices. It reads device parameters, so run it with `--schematic`. Give `--at vcas_level=0.80,0.85` to hold vcas at fixed levels in place of the replica.
 
 To see the wiring of a net, extract the cell and read the netlist:
 
