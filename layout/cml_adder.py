@@ -140,8 +140,8 @@ def column_geometry(adder):
             raise LayoutError("no source strip gap clears the switch gate riser")
         sources.append(min(clear, key=lambda x: abs(x - middle)))
 
-    # Put each hold device inside its source riser, clear of the other hold and of the switch gate
-    # risers, which its drain bar would otherwise touch
+    # Put each hold device on the inner side of its source riser, clear of the other hold and of the
+    # switch gate risers, which its drain bar would otherwise touch
     holds = [snap(sources[0] + WIRE / 2 + HOLD_OFFSET), snap(sources[1] - WIRE / 2 - HOLD_OFFSET - hold_width)]
     clearance = HOLD_SPACE + WIRE / 2 + 0.1
     spans = [(x, x + hold_width) for x in holds]
@@ -289,7 +289,7 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
 
     # Switch drains up to the source bar of each block
     half = len(order) // 2
-    risers = {}
+    risers = []
     for device, block, x in ((switches[0], fingers[:half], geometry["source_first"]),
                              (switches[1], fingers[half:], geometry["source_second"])):
         x, y = x0 + x, centre_y(block[0].source)
@@ -297,7 +297,7 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
         rect(cell, "Metal2", min(device.drain[0], x - WIRE / 2), device.drain[1], max(device.drain[2], x + WIRE / 2), device.drain[3])
         vwire(cell, "Metal2", x, centre_y(device.drain), y + 0.15, WIRE, net="source", current_ma=unit)
         via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, top_pad=False, net="source", current_ma=unit)
-        risers[device.centre] = x
+        risers.append(x)
 
     # Switch gates to the steer tracks, steer2 first in a mirrored column
     sides = (2, 1) if mirrored else (1, 2)
@@ -306,8 +306,7 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
 
     # Hold devices on the source risers, each gated from its own switch riser
     # Mirror the first, so that each drain faces its source riser.
-    for index, (device, x) in enumerate(zip(switches, geometry["holds"])):
-        source_x = risers[device.centre]
+    for index, (device, source_x, x) in enumerate(zip(switches, risers, geometry["holds"])):
         mhold = draw.mos(cell, "pmos", x0 + x, rows["hold"], hold["w_um"], hold["l_um"], hold["ng"],
                          gate_side="bottom", flip=index == 0)
         rect(cell, "Metal2", min(mhold.drain[0], source_x), mhold.drain[1], max(mhold.drain[2], source_x), mhold.drain[3])
@@ -608,7 +607,7 @@ def cml_adder(sizing, layout):
     steer = draw_steer(cell, 2.0, base, adder)
     steer_right = steer["vdd_ring"][2]
 
-    # Capacitor outlines, vcas along the bottom and vtail above the switches with the plates joined
+    # Capacitor outlines, vcas along the bottom and vtail above the drivers with the plates joined
     # Keep the Metal5 plates clear of the stack pads at STACK_X, by the Metal5 space of wide plates.
     vcas_size, vtail_size = adder["decap_vcas"], adder["decap_vtail"]
     mim_left = snap(STACK_X + draw.TOP_VIA_PAD_M5 / 2 + 0.6 + plate)
@@ -711,10 +710,10 @@ def cml_adder(sizing, layout):
     vtail_cap = draw_decap(cell, vtail_box[0], vtail_box[1], vtail_size)
 
     # Top plates out on TopMetal1 and down, vcas left of the drivers and vtail beside the core
+    # Drop the vcas stack below the top edge of its plate, so that the strap leaves no narrow notch.
     half = draw.TOP_VIA_PAD_TM1 / 2
     vcas_y = steer["vcas_y"]
     vtail_strap = snap(vtail_cap[1] + 2.0)
-    # Drop the vcas stack below the top edge of its plate, so that the strap leaves no narrow notch
     stack_y = snap(min(vcas_y, vcas_cap[3] - 0.41 - half - 0.2))
     hwire(cell, "Metal2", STACK_X - 0.15, sx1, vcas_y, WIRE)
     vwire(cell, "Metal2", STACK_X, stack_y - 0.15, vcas_y + 0.15, WIRE)

@@ -53,15 +53,14 @@ class Targets:
     kprime_ua_per_v2: float = 300.0
     finger_width_um: float = 5.0
     tail_decap_pf: float = 1.0
-    # Hold vcas against the gate charge of seven cascodes switching at once, with a plate
-    # low enough to stay under the output tracks
+    # Decouple vcas on a plate low enough to stay under the output tracks
     cascode_decap_pf: float = 2.7
     cascode_decap_height_um: float = 17.0
-    # Steering switches between the cascode and the pair sources, wide for a small triode drop
+    # Steering switches between the cascode and the pair sources, kept narrow, because their
+    # capacitance on the pair sources slows the settling of a code step
     switch_w_um: float = 8.0
     switch_fingers: int = 2
-    # Drive the switch gates rail to rail, pulling up faster than down, so that the incoming
-    # switch is on before the outgoing one opens
+    # Switch gate drivers from VDD
     driver_pmos_w_um: float = 8.0
     driver_nmos_w_um: float = 4.0
     inverter_pmos_w_um: float = 2.0
