@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R4
      - Code steps collapse the cascode bias. At the code 4 to 3 step all seven slices swap cascodes and pull a 20 fF net from 0.87 V to about 0.22 V.
      - breaks dnl, inl, swing
-     - cap_cmim on both bias nets inside cml_adder, 28 by 28 um (1.06 pF at the low corner) on vtail and 63 by 32 um (2.7 pF) on vcas. vcas carries more, because the extracted gate charge of the cascodes was two to three times the planned 7 fC (R20).
+     - cap_cmim on both bias nets inside cml_adder, 28 by 28 um (1.06 pF at the low corner) on vtail and 118 by 17 um (2.7 pF) on vcas. The cascodes no longer swap at a code step (R31), so the extracted step charge from vcas is now under 0.12 fC at every corner (runs/adder-steering.md).
      - tests/test_generators.py checks both capacitors. The dwell comparison of R16 on the whole interpolator is not run yet.
      - open
    * - R5
@@ -109,13 +109,13 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - Decoupled bias nets recover slowly, so the one-period bench may compare two unsettled states.
      - breaks corner_pair
      - The CI bench is checked against a 20 ns dwell per code at ss_cold.
-     - On the extracted adder alone at ss_cold the one-period bench and the 20 ns dwell differ by 0.065 LSB at code 5 (runs/adder.md), which misses the 0.05 LSB criterion (R20). The whole interpolator is not built yet.
+     - On the extracted adder alone at ss_cold, with the bench's bias replicas, the one-period bench and the 20 ns dwell now differ by 0.0127 LSB at code 3, against 0.065 LSB with the previous steering (runs/adder.md). The whole interpolator with its own bias generator is not built yet.
      - open
    * - R17
      - A 5 ps tran step also caps the internal step at 5 ps, which doubles the bench time.
      - breaks the CI time limit
      - The bench gives an explicit maximum step. On the extracted adder at tt a 20 ps cap moved code 7 by 0.0204 LSB against a 2 ps cap, which misses the 0.02 LSB target. Under KLU (R25) the bench caps the step at 15 ps. In the cost study of the landing review, that cap kept every code of the extracted adder within 0.0124 LSB of a 2 ps run.
-     - With KLU at 291d2dd, 15 ps against 2 ps moved no code of the extracted adder by more than 0.0127 LSB at tt (runs/adder.md). The run on the extracted whole interpolator is not made yet.
+     - With KLU, 15 ps against 2 ps moved no code of the extracted adder by more than 0.0127 LSB at tt at 291d2dd and 0.0119 LSB at 3e5014e (runs/adder.md). The run on the extracted whole interpolator is not made yet.
      - open
    * - R18
      - The divider is signed off into 30 fF, but the passive selector makes it drive the adder's gates through its own output resistance. A 750 ohm divider output in series with the selector raises the adder input time constant from about 90 to 190 ps and drops the 2 GHz swing at the adder, so each block can pass its rows while the pair fails.
@@ -132,14 +132,14 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R20
      - The switch and bias plan for the cascode gates did not hold after extraction. With the switch PMOS body at VDD and its source at vcas, the PMOS barely turned on, and with 1.1 pF on vcas the net fell by up to 150 mV when the codes stepped every nanosecond. At ss_cold the bit-2 cascodes then left the tails without a path for about 0.5 ns after the code 4 to 3 step, and the window's supply current fell to 0.46 mA.
      - breaks dnl, swing, supply_current
-     - The vcas-side switch PMOS sits in its own n-well on vcas and is 8/0.13 um, its pull-down is 1/0.5 um, so the incoming cascode turns on before the outgoing one turns off, and vcas carries 2.7 pF. The tail current still falls by about 11 % over the eight codes of the CI form at tt, because the bench's 140 uA replica restores vcas more slowly than the codes step. The bias generator therefore needs a vcas output that replaces the switching charge within one code window.
-     - Extracted adder figures in runs/adder.md. The bias generator and the dwell comparison of the whole interpolator are not built yet.
-     - open
+     - First fix: the vcas-side switch PMOS in its own n-well on vcas, a 1/0.5 um pull-down and 2.7 pF on vcas. The tail current still fell by about 11 % over the eight codes at tt. The cascode gate switches are now gone (R31). The cascodes stay on at vcas and the steering switches take their gate charge from VDD.
+     - Extracted adder figures in runs/adder.md. The supply current of the CI form now stays within 0.3 % over the eight codes at every corner.
+     - closed
    * - R21
      - The phase of a code depends on the codes before it. In runs of the schematic adder at tt with an ideal vcas, a code step takes 18 to 90 fC from vcas, and the bench's 140 uA replica needs about 5 ns to put it back. Repeating the codes over 32 windows of 2 periods on the extracted adder pumped vcas down from 0.79 to 0.59 V and the supply current from 854 to 124 uA, and code 7 shifted by 5.9 LSB from its first to its fourth visit.
      - breaks every phase row and swing
-     - The adder steering is reworked so that the step charge no longer comes from vcas (R30), and a history run is added to the phase bench.
-     - The history run of the phase bench, not built yet. It runs through the 32 codes twice, and each code has to come back to within 0.02 LSB of its first phase and 1 % of its first supply current.
+     - The adder steering is reworked so that the step charge no longer comes from vcas (R31), and a history run is added to the phase bench.
+     - On the extracted adder with an ideal vcas, a code step now draws at most 0.11 fC from vcas at any of the five corners, against 31 to 160 fC before (runs/adder-steering.md). The history run of the phase bench is not built yet. It runs through the 32 codes twice, and each code has to come back to within 0.02 LSB of its first phase and 1 % of its first supply current.
      - open
    * - R22
      - Each output saw 54 fF of wiring, 1.8 times the 30 fF load of the specification, because the bottom plates of the decaps lay over the output tracks. In the extracted run at tt the corner pair at position 7 read -0.065 LSB, against +0.016 LSB on the schematic and +0.008 LSB with the output wiring capacitors taken out.
@@ -175,13 +175,13 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - The adder does not settle within one period even with ideal bias. With ideal vtail and vcas, a 2-period window read up to 0.055 LSB away from an 8-period window at tt (code 1) and 0.046 LSB at ss_cold. That leaves 0.004 LSB of the 0.05 LSB dwell criterion of R16 for the real bias. 0.5 ns after the 0 to 7 step, code 7 was still 0.54 LSB late at every corner, with a 2 ps step cap as with 15 ps.
      - breaks the history and dwell checks whatever the bias
      - The adder must settle within one period. With ideal bias each code of the CI form has to read within 0.02 LSB of an 8-period window at tt, ss_cold and ff_hot. The history run steps through the codes in nominal order, one position at a time.
-     - The ideal-bias settling bench of the adder at three corners, followed by the history and dwell runs of the whole block. The settling bench is part of the steering work on the adder, not done yet.
-     - open
+     - The settling bench benches/adder_settle.sp and the row adder_settle (at most 0.02 LSB) at all five corners on the extracted adder. The worst figure is 0.0127 LSB at ff_cold, against 0.049 to 0.069 LSB for the steering it replaced (runs/adder-steering.md). The history and dwell runs of the whole block are not built yet.
+     - closed for the adder
    * - R28
      - The CI count exceeded its budgets. 52 runs of 90 s need 39 minutes on 2 cores, more than the 35 minutes that the interpolator's sign-off had before DRC and extraction, and the history and integration runs were not counted. With 4-period windows the phase runs alone would reach 70 minutes.
      - breaks the CI time limit
      - The fujphasesizer architecture, section CI, now counts 59 runs, including history, integration, spec faults and the model check. It allows the interpolator's sign-off 40 minutes on 2 cores and a phase run 70 s of CPU at ss_cold, and keeps 2-period windows, which R27 makes possible.
-     - .ci/run prints the time of every step and the CPU time and time points of the adder bench. No CI run pinned to two cores has been made yet.
+     - .ci/run prints the time of every step and the CPU time and time points of the adder bench and the settling bench. The settling bench, not in the count of 59 runs, adds five runs of 104 to 110 s of CPU, about 535 s a sign-off run (runs/adder-steering.md). No CI run pinned to two cores has been made yet.
      - open
    * - R29
      - A falling edge mistaken for a rising one passes the 0.3 LSB flag of the FFT check. On ideal sines the falling crossing lags by exactly half a period at every code, so it disappears with the common offset. On the extracted adder at tt the swap raised fft_diff only from 0.166 to 0.199 LSB, while the common offset moved from -0.047 to -13.94 LSB.
@@ -193,5 +193,17 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - On the extracted adder the step charge is about three times what the schematic draws. With an ideal vcas a bit-0 step took 50 to 63 fC at ss_cold and the 4 to 3 step 214 fC, enough to pull 2.7 pF down by 79 mV. To keep vcas within 8 mV (1 % of supply current), even an ideal exponential follower would need 172 uA at ss_cold and 267 uA at ff_hot, on top of the 2.18 mA that the test deck of the fujphasesizer architecture, section Measured here, already drew at ff_hot.
      - breaks supply_current at ff_hot with a vcas driver
      - Every fix is sized from the extracted step charge. The charge is reduced until a driver within the bias budget holds vcas to 8 mV, or the cascodes are left on and rail-to-rail switches steer the current, or a driver is given its own share of the current budget.
-     - A table of the adder's step charge at three corners, the history run and the supply row at ff_hot. They come with the steering work on the adder, not done yet.
-     - open
+     - The settling bench prints the step charge of the bit-0 step, the step of bits 0 and 1, and the 4 to 3 step at five corners. On the extracted adder none exceeds 0.11 fC (runs/adder-steering.md), so no vcas driver is needed for the step charge. The history run and the supply row at ff_hot come with the whole interpolator.
+     - closed for the adder
+   * - R31
+     - The slow node of R27 is the common source of the clock pair whose cascode has just turned off. It floats, the pair charges it from the outputs with a subthreshold current that the clock steers, and at tt it was still 65 mV short in the measured period after the 4 to 3 step. Always-on cascodes with steering switches alone settled no better (0.054 LSB).
+     - breaks R27 and the history row
+     - Each slice keeps a 24/0.13 um cascode on at vcas and steers the current through two 8/0.13 um NMOS switches, whose gates the drivers swing between the rails. A 2/0.13 um PMOS per pair source, gated with that pair's switch, holds the off pair's source at VDD. With the study's 16/0.13 um switches the cell settled within 0.006 LSB on the schematic but only to 0.067 LSB at ss_cold once extracted. The source swing of the switched pairs draws gate charge from the clock nets through the selector stand-in, and the clock nets recover with a time constant near 170 ps. Switches of 8/0.13 um brought the extracted figure to 0.010 LSB, and to 0.009 LSB with the wider hold device.
+     - The row adder_settle at five corners on the extracted netlist, 0.0078 to 0.0127 LSB (runs/adder-steering.md).
+     - closed
+   * - R32
+     - At ff_hot the tail sat 7 mV above its saturation voltage in every steering variant, because the vcas replica put the tail drains near 0.2 V. The diode tail replica at V_DS = vtail made the slice tails carry 115 to 132 uA instead of 140 uA.
+     - costs tail accuracy and headroom at ff_hot
+     - The bench's tail replica is fed through a cascode at vcas, so that it sits at the slice tail's V_DS, and vcas comes from a 1.65/0.13 um diode at 140 uA. At full steer the tail keeps 70 to 99 mV above its saturation voltage (PSP vdss) at the five corners and the cascode 64 mV at ss_cold, and the slice tails carry 139.7 to 144.7 uA.
+     - benches/adder_op.sp at five corners, with the vcas range that the bias generator has to hold at each corner, in runs/adder-steering.md. The bias generator of the whole interpolator is not built yet.
+     - closed for the bench replicas

@@ -1,90 +1,89 @@
 # Weighted adder runs
 
-These runs characterise the weighted adder `cml_adder` alone, as drawn at commit 291d2dd, with the sizing of designs/cml_interpolator.toml at that commit. The bench is benches/adder.sp. It steps the eight codes of quadrant 0 in one transient, with one settling cycle and one measured cycle per code, and drives clk1 and clk2 through a selector stand-in of 400 ohm and 250 fF. The bench biases vtail from a 140 uA diode replica of the tail and vcas from a 140 uA diode replica of the cascode standing 0.2 V above ground. Every run uses the KLU solver and a 15 ps cap on the internal step, unless its section says otherwise. Every run was made on 2026-12-22 on an 8-core machine.
+These runs characterise the weighted adder `cml_adder` alone, as drawn at commit 3e5014e, with the sizing of designs/cml_interpolator.toml at that commit. The bench is benches/adder.sp. It steps the eight codes of quadrant 0 in one transient, with one settling cycle and one measured cycle per code, and drives clk1 and clk2 through a selector stand-in of 400 ohm and 250 fF. The bench biases vtail from a 140 uA tail replica fed through a cascode at vcas, and vcas from a 1.65/0.13 um diode at 140 uA (benches/adder_bias.spi). Every run uses the KLU solver and a 15 ps cap on the internal step, unless its section says otherwise. Every run was made on 2026-12-22 on an 8-core machine. runs/adder-steering.md compares the steering of this cell with the one before it.
 
 The adder has no output buffer, so its swing is expected to fall short of the interpolator's 250 mV row. The buffer is part of the whole interpolator.
 
 ## Layout
 
-The clock pairs are drawn as single fingers. Each pair has its own block of four fingers in the order p n n p, so that its two devices share a centroid, and every other finger is mirrored, so that each drain faces only its own source strip and a drain of its own output. The output tracks run under the pairs and the clock tracks over them, each 1 um from its neighbours and its shields, so that no gate riser crosses an output track. The vcas decap lies along the bottom of the block under the steer tracks, and the vtail decap sits above the switches. Neither plate covers an output or clock track.
+Each unit slice stacks its tail, one cascode on vcas and two steering switches, with a hold PMOS on each pair source in an n-well ring above the switches. The clock pairs are drawn as single fingers. Each pair has its own block of four fingers in the order p n n p, so that its two devices share a centroid, and every other finger is mirrored, so that each drain faces only its own source strip and a drain of its own output. The output tracks run under the pairs and the clock tracks over them, each 1 um from its neighbours and its shields, so that no gate riser crosses an output track. The vcas decap lies along the bottom of the block under the steer tracks, and the vtail decap sits above the switch gate drivers. Neither plate covers an output or clock track.
 
-| Item | Landed layout (17a0308) | This layout (291d2dd) |
+| Item | Previous layout (291d2dd) | This layout (3e5014e) |
 |---|---|---|
-| Distance between the centroids of the outer clock pair | 6.94 um | 0 um |
-| Distance between the centroids of the inner clock pair | 2.18 um | 0 um |
-| Cell area | 5078 um2 | 7680 um2 |
-| Total wiring capacitance (signoff figure cml_adder.wiring_fF) | 550.3 fF | 493.6 fF |
+| Distance between the centroids of either clock pair | 0 um | 0 um |
+| Cell area | 7680 um2 | 9221 um2 |
+| Total wiring capacitance (signoff figure cml_adder.wiring_fF) | 493.6 fF | 575.3 fF |
 
-The centroid distances of the landed layout come from the column geometry of its layout script. Those of this layout are printed by the layout script. The areas and wiring totals come from the sign-off runs of each commit.
+The centroid distances are printed by the layout script. The areas and wiring totals come from the sign-off runs of each commit.
 
 ## Output and clock wiring
 
-`signoff extract signoff/cml_interpolator.toml cml_adder` extracted each layout, and `fujphasesizer wiring` summed the wiring capacitance of each net, with capacitors inside a net left out. The same reader adds all capacitors of each netlist to 550.31 fF and 493.61 fF, which equals the signoff figure cml_adder.wiring_fF of each run.
+`fujphasesizer wiring` summed the wiring capacitance of each net of the sign-off netlist, with capacitors inside a net left out.
 
-| Net | Landed layout (fF) | This layout (fF) |
+| Net | Previous layout (fF) | This layout (fF) |
 |---|---|---|
-| out_p | 54.09 | 40.94 |
-| out_n | 53.74 | 40.50 |
-| clk1_p | 36.30 | 30.45 |
-| clk1_n | 36.89 | 29.69 |
-| clk2_p | 36.28 | 30.35 |
-| clk2_n | 36.65 | 28.89 |
-| steer1_0 | 25.72 | 18.81 |
-| steer2_0 | 35.44 | 19.37 |
-| steer1_1 | 35.57 | 20.25 |
-| steer2_1 | 34.96 | 19.64 |
-| steer1_2 | 36.70 | 21.20 |
-| steer2_2 | 28.06 | 25.57 |
-| out_p less out_n | 0.35 | 0.43 |
-| clk1_p less clk2_p | 0.01 | 0.11 |
-| clk1_n less clk2_n | 0.25 | 0.80 |
+| out_p | 40.94 | 40.85 |
+| out_n | 40.50 | 40.34 |
+| clk1_p | 30.45 | 30.45 |
+| clk1_n | 29.69 | 29.69 |
+| clk2_p | 30.35 | 30.35 |
+| clk2_n | 28.89 | 28.89 |
+| steer1_0 | 18.81 | 19.64 |
+| steer2_0 | 19.37 | 20.64 |
+| steer1_1 | 20.25 | 22.45 |
+| steer2_1 | 19.64 | 22.47 |
+| steer1_2 | 21.20 | 26.60 |
+| steer2_2 | 25.57 | 31.13 |
+| out_p less out_n | 0.43 | 0.51 |
+| clk1_p less clk2_p | 0.11 | 0.11 |
+| clk1_n less clk2_n | 0.80 | 0.80 |
 
-Each output still carries about 41 fF, so the aim of well under 30 fF is not met. Of the 41 fF, 14.7 to 16.0 fF goes to VSS, 6.6 fF to the other output, about 10.6 fF to the pair sources and 3 fF to the clocks. The pair sources are not reachable by routing. A single 4.1 um finger of the kit's nmos PCell, extracted alone with its drain facing only its own source, gave 0.37 fF from drain to source, and each output has 28 such fingers. The output tracks, their shields and the drops from the drain buses carry most of the rest. The steer nets lost a third of their capacitance, because their tracks are now 1 um apart.
+Each output still carries about 41 fF, so the aim of well under 30 fF is not met. Of the 41 fF, 14.7 to 15.9 fF goes to VSS and 6.6 fF to the other output, and most of the rest to the pair sources and the clocks. The pair sources are not reachable by routing. A single 4.1 um finger of the kit's nmos PCell, extracted alone with its drain facing only its own source, gave 0.37 fF from drain to source, and each output has 28 such fingers. The steer tracks now also reach the hold devices, which adds 1 to 6 fF to each steer net. Each pair source carries 6.7 fF of wiring.
 
 ## Load resistance and via arrays
 
 Every load riser is 0.6 um wide, and every rppd pad and riser level has a 2 by 2 via array. The layout script sizes the VDD track (0.66 um of Metal3) for the whole adder current of 0.98 mA and the output tracks (0.38 um) for the largest current in any piece of them at full steer, 0.56 mA. Each wire and via array stays at or below 75 % of its rating in the SG13G2 Process Specification, section 2.15.
 
-`signoff sim signoff/cml_interpolator.toml adder_load`, with and without `--schematic`, gave the resistance from VDD to each output at code 7 with the whole current steered into that output. The landed layout was run with the same bench at 17a0308.
+`signoff sim signoff/cml_interpolator.toml adder_load`, with and without `--schematic`, gave the resistance from VDD to each output at code 7 with the whole current steered into that output.
 
-| Corner | Schematic (ohm) | Landed, out_p (ohm) | Landed, out_n (ohm) | This layout, out_p (ohm) | This layout, out_n (ohm) |
+| Corner | Schematic (ohm) | Previous layout, out_p (ohm) | Previous layout, out_n (ohm) | This layout, out_p (ohm) | This layout, out_n (ohm) |
 |---|---|---|---|---|---|
-| tt | 372.4 | 402.3 | 407.6 | 383.6 | 386.5 |
-| ss_cold | 406.5 | 436.5 | 441.8 | 417.6 | 420.5 |
+| tt | 371.6 | 383.6 | 386.5 | 382.8 | 385.6 |
+| ss_cold | 406.3 | 417.6 | 420.5 | 417.5 | 420.3 |
 
-The layout now adds 11 to 14 ohm to the schematic load, against 30 to 35 ohm before. The schematic figure at tt agrees within 0.7 % with the hand value of 4 R0 / 7 = 374.8 ohm, where R0 = 260 ohm x 4.79 / 2.006 + 2 x 35 ohm um / 2 um = 655.8 ohm.
+The layout adds 11 to 14 ohm to the schematic load. The schematic figure at tt agrees within 0.9 % with the hand value of 4 R0 / 7 = 374.8 ohm, where R0 = 260 ohm x 4.79 / 2.006 + 2 x 35 ohm um / 2 um = 655.8 ohm. The previous schematic read 372.4 ohm at tt, with 0.86 mA instead of 0.99 mA in the loads.
 
 ## Figures at the five corners
 
-The extracted figures come from `signoff run signoff/cml_interpolator.toml` at 291d2dd, which ended in SIGNOFF OPEN with drc, lvs and pex of cml_adder passing. The schematic figures come from `signoff sim signoff/cml_interpolator.toml adder --schematic` on the same tree.
+The extracted figures come from `signoff run signoff/cml_interpolator.toml` at 3e5014e, which ended in SIGNOFF OPEN with drc, lvs and pex of cml_adder passing. The schematic figures come from `signoff sim signoff/cml_interpolator.toml adder --schematic` on the same tree.
 
 | Corner | DNL schematic (LSB) | DNL extracted (LSB) | INL schematic (LSB) | INL extracted (LSB) | Swing schematic (mVpp) | Swing extracted (mVpp) | Supply extracted (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.39 | 0.35 | 0.41 | 0.34 | 171 | 146 | 0.854 |
-| ss_cold | 0.44 | 0.37 | 0.45 | 0.40 | 193 | 162 | 0.803 |
-| ss_hot | 0.35 | 0.32 | 0.36 | 0.34 | 157 | 130 | 0.856 |
-| ff_cold | 0.48 | 0.37 | 0.47 | 0.37 | 175 | 152 | 0.859 |
-| ff_hot | 0.37 | 0.33 | 0.37 | 0.34 | 143 | 122 | 0.915 |
+| tt | 0.35 | 0.31 | 0.36 | 0.26 | 188 | 161 | 0.982 |
+| ss_cold | 0.36 | 0.32 | 0.38 | 0.28 | 219 | 185 | 0.973 |
+| ss_hot | 0.33 | 0.29 | 0.32 | 0.28 | 172 | 143 | 0.983 |
+| ff_cold | 0.39 | 0.33 | 0.40 | 0.29 | 193 | 168 | 0.983 |
+| ff_hot | 0.34 | 0.30 | 0.34 | 0.28 | 153 | 132 | 1.009 |
 
-The supply column is the largest window mean, which is the first window. In the extracted run at tt the mean supply current falls from 0.854 mA in the first window to 0.798 mA in the last, against 0.760 mA on the landed layout, and at ss_cold from 0.803 to 0.754 mA. vcas still recovers from each code step through the bench's 140 uA replica more slowly than the next step arrives.
+The supply column is the largest window mean. Over the eight windows the mean supply current now stays within 0.3 % at every corner, against a fall of 6 to 8 % on the previous cell, whose vcas sagged at every code step.
 
 ## Time
 
-The whole `signoff run signoff/cml_interpolator.toml` at 291d2dd took 41 s of wall time and 189 s of CPU time, against 191 s of wall time on the landed layout with the default solver. `fujphasesizer rusage` read the adder bench logs of that run.
+The whole `signoff run signoff/cml_interpolator.toml` at 3e5014e took 147 s of wall time and 724 s of CPU time, including the settling bench. `fujphasesizer rusage` read the adder bench logs of that run.
 
 | Corner | ngspice CPU (s) | Time points | Iterations |
 |---|---|---|---|
-| tt | 28.71 | 1278 | 4004 |
-| ss_cold | 28.61 | 1278 | 4104 |
-| ss_hot | 29.01 | 1278 | 3973 |
-| ff_cold | 28.93 | 1278 | 4118 |
-| ff_hot | 27.14 | 1278 | 3861 |
+| tt | 28.84 | 1278 | 4158 |
+| ss_cold | 27.11 | 1278 | 4040 |
+| ss_hot | 30.38 | 1278 | 4106 |
+| ff_cold | 31.63 | 1278 | 4145 |
+| ff_hot | 26.81 | 1278 | 4094 |
 
-The five corners ran side by side, so each CPU time includes some sharing of the machine. The counts of time points and iterations do not depend on that sharing. In the .ci/run on a clean clone of e4c4fcd with an empty HOME, the same bench at ss_cold took 17.32 s of ngspice CPU with 1278 time points and 4104 iterations, and the interpolator's sign-off step took 29 s.
+The five corners ran side by side, so each CPU time includes some sharing of the machine. The counts of time points and iterations do not depend on that sharing.
 
 ## Solver
 
-`signoff sim` ran the extracted bench at tt once with the project's configuration and once with a copy of it without `options = "klu"`, which leaves ngspice on Sparse 1.3. Both runs printed the same 56 measure lines, character for character.
+At 291d2dd, `signoff sim` ran the extracted bench at tt once with the project's configuration and once with a copy of it without `options = "klu"`, which leaves ngspice on Sparse 1.3. Both runs printed the same 56 measure lines, character for character.
 
 | Solver | ngspice CPU (s) | Time points | Iterations |
 |---|---|---|---|
@@ -93,18 +92,29 @@ The five corners ran side by side, so each CPU time includes some sharing of the
 
 ## Maximum step
 
-`signoff sim signoff/cml_interpolator.toml adder --corner tt --at maxstep=15p,2p` ran the extracted bench with two caps on the internal step. `benches/adder_post.py --compare` then gave the largest code difference between them.
+`signoff sim signoff/cml_interpolator.toml adder --corner tt --at maxstep=15p,2p`, in a worktree of 3e5014e, ran the extracted bench with two caps on the internal step. `benches/adder_post.py --compare` then gave the largest code difference between them.
 
 | Step cap | Largest code difference against 2 ps | ngspice CPU (s) | Time points |
 |---|---|---|---|
-| 15 ps | 0.0127 LSB, code 7 | 26.08 | 1278 |
-| 2 ps | reference | 94.15 | 6014 |
+| 15 ps | 0.0119 LSB, code 7 | 24.36 | 1278 |
+| 2 ps | reference | 103.91 | 6014 |
 
-The 15 ps cap stays inside the 0.02 LSB target.
+The 15 ps cap stays inside the 0.02 LSB target. The same comparison at 291d2dd gave 0.0127 LSB, at code 7.
+
+## Dwell
+
+`signoff sim signoff/cml_interpolator.toml adder --corner ss_cold --at window=1n,20n` at 3e5014e ran the extracted bench, with its bias replicas, in its CI form and with a 20 ns dwell on every code, measuring the last cycle of each window. `benches/adder_post.py --compare` on the two run folders gave a largest code difference of 0.0127 LSB, at code 3.
+
+| Form | DNL (LSB) | INL (LSB) | Swing (mVpp) | Supply by window (mA) | ngspice CPU (s) | Time points |
+|---|---|---|---|---|---|---|
+| one settling cycle per code | 0.321 | 0.279 | 185.0 | 0.970 to 0.973 | 29.95 | 1278 |
+| 20 ns dwell per code | 0.322 | 0.264 | 184.9 | 0.971 to 0.972 | 322.97 | 18302 |
+
+This meets the 0.05 LSB that the plan asks of the CI form, for the adder alone. The same comparison at 714f4fd, on the landed layout with the previous steering, gave 0.065 LSB at code 5 (below).
 
 ## Earlier runs on the landed layout
 
-The two studies below were made on the landed layout at 714f4fd with the default solver and a 10 ps step cap. They have not been repeated on this layout.
+The two studies below were made on the landed layout at 714f4fd, with the previous steering, the previous bias replicas, the default solver and a 10 ps step cap. The selector sweep has not been repeated on this layout.
 
 ### Selector stand-in
 
@@ -135,7 +145,7 @@ The two studies below were made on the landed layout at 714f4fd with the default
 
 Slower edges make the law more linear and cost swing at every corner. DNL is worst at ff_cold and ss_cold, and swing is worst at ff_hot. No stand-in value gives the adder alone both a DNL under 0.5 LSB and a swing of 250 mV, which is why the interpolator has an output buffer. At ff_hot, going from 400 to 800 ohm halves the swing at the adder output.
 
-### Dwell
+### Dwell with the previous steering
 
 `signoff sim signoff/cml_interpolator.toml adder --corner ss_cold --at window=1n,20n` ran the extracted bench in its CI form and with a 20 ns dwell on every code, measuring the last cycle of each window. `benches/adder_post.py --compare` on the two run folders gave a largest code difference of 0.065 LSB, at code 5.
 
