@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := designs/cml_interpolator.toml
 CONFIGS := signoff/cml_interpolator.toml signoff/cml_divider.toml
 
-.PHONY: all venv netlist layout size law test signoff clean
+.PHONY: all venv netlist layout size law phase-codes test signoff clean
 
 all: netlist layout
 
@@ -32,11 +32,18 @@ size: $(VENV)/.ready
 law: $(VENV)/.ready
 	$(VENV)/bin/fujphasesizer law
 
+# Select sources of the phase testbench, committed with the bench
+phase-codes: $(VENV)/.ready
+	$(VENV)/bin/python generators/phase_codes.py --output benches/phase_codes.spi
+
 # Netlists
-netlist: build/netlist/cml_adder.spice build/netlist/bench_sizes.spice
+netlist: build/netlist/cml_adder.spice build/netlist/cml_interpolator.spice build/netlist/bench_sizes.spice
 
 build/netlist/cml_adder.spice: generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV_HDL21)/.ready
 	$(VENV_HDL21)/bin/python generators/cml_adder.py --sizing $(SIZING) --output $@
+
+build/netlist/cml_interpolator.spice: generators/cml_interpolator.py generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV_HDL21)/.ready
+	$(VENV_HDL21)/bin/python generators/cml_interpolator.py --sizing $(SIZING) --output $@
 
 build/netlist/bench_sizes.spice: generators/bench_sizes.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV)/.ready
 	$(VENV)/bin/python generators/bench_sizes.py --sizing $(SIZING) --output $@

@@ -47,6 +47,40 @@ def test_cascode_and_switch_by_hand():
     assert sizing["adder.hold"]["w_um"] == 2.0
 
 
+def test_buffer_by_hand():
+    # Loads: body (1200 - 70) ohm at 260 ohm per square on 1.006 um; (950 - 70) ohm likewise
+    sizing = equations.first_sizing()
+    assert sizing["buffer.stage1.load"]["l_um"] == pytest.approx(1130.0 * 1.006 / 260.0, abs=0.01)
+    assert sizing["buffer.stage2.load"]["l_um"] == pytest.approx(880.0 * 1.006 / 260.0, abs=0.01)
+
+    # Tails: unit 30 um * 35/140 / 1.5 = 5 um at 35 uA, then 420/35 and 560/35 units
+    assert sizing["bias.vbuf_diode"]["w_um"] == pytest.approx(5.0)
+    assert sizing["buffer.stage1.tail"]["w_um"] == pytest.approx(60.0)
+    assert sizing["buffer.stage2.tail"]["w_um"] == pytest.approx(80.0)
+    assert sizing["buffer.stage2"]["full_steer_swing_mv"] == pytest.approx(532.0)
+
+
+def test_bias_by_hand():
+    # Replicas at 50 uA: 30 um * 50/140 = 10.714 um and 24 um * 50/140 * 1.3 = 11.143 um
+    sizing = equations.first_sizing()
+    assert sizing["bias.tail_replica"]["w_um"] == pytest.approx(10.714, abs=0.001)
+    assert sizing["bias.cascode_replica"]["w_um"] == pytest.approx(11.143, abs=0.001)
+
+    # vcas diode 1.9 um * 25/140; PMOS 2 * 25 * 0.5 / (80 * 0.2^2) = 7.8 um, rounded up to 8 um
+    assert sizing["bias.vcas_diode"]["w_um"] == pytest.approx(0.339, abs=0.001)
+    assert sizing["bias.pmos_diode"]["w_um"] == 8.0
+    assert sizing["bias.pmos_vbuf"]["w_um"] == pytest.approx(8.0 * 35.0 / 25.0)
+    assert sizing["bias"]["total_current_ua"] == pytest.approx(135.0)
+
+
+def test_neutraliser_matches_seven_pairs():
+    sizing = equations.first_sizing()
+    pair = sizing["adder.pair"]
+    assert sizing["neutraliser"]["w_um"] == pytest.approx(7 * pair["w_um"])
+    assert sizing["neutraliser"]["l_um"] == pair["l_um"]
+    assert sizing["neutraliser"]["ng"] == 7 * pair["ng"]
+
+
 def test_sizing_round_trip(tmp_path):
     path = tmp_path / "sizing.toml"
     equations.write_sizing(equations.first_sizing(), path)

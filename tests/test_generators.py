@@ -12,11 +12,11 @@ HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 SIZING = ROOT / "designs" / "cml_interpolator.toml"
 
 
-def generate(sizing, output):
-    """Run the adder generator in its own environment."""
+def generate(sizing, output, generator="cml_adder.py"):
+    """Run a netlist generator in its own environment."""
     assert HDL21_PYTHON.exists(), "the Hdl21 environment is missing; run make venv"
     return subprocess.run(
-        [str(HDL21_PYTHON), str(ROOT / "generators" / "cml_adder.py"), "--sizing", str(sizing), "--output", str(output)],
+        [str(HDL21_PYTHON), str(ROOT / "generators" / generator), "--sizing", str(sizing), "--output", str(output)],
         capture_output=True, text=True,
     )
 
@@ -115,3 +115,98 @@ def test_bench_sizes(tmp_path):
     text = output.read_text()
     assert ".param unit_current=0.00014" in text
     assert ".param tail_w=3e-05 tail_l=5e-07 tail_ng=6" in text
+
+
+# Whole interpolator
+@pytest.fixture(scope="module")
+def interpolator_netlist(tmp_path_factory):
+    output = tmp_path_factory.mktemp("netlist") / "cml_interpolator.spice"
+    done = generate(SIZING, output, "cml_interpolator.py")
+    assert done.returncode == 0, done.stderr
+    print("generators: cml_interpolator written")
+    return output.read_text()
+
+
+def model_of(card):
+    """Model or subcircuit name of an instance card."""
+    return next(word for word in reversed(card) if "=" not in word)
+
+
+def test_interpolator_ports_in_order(interpolator_netlist):
+    header = re.search(r"(?m)^\.SUBCKT cml_interpolator\n\+ (.*)$", interpolator_netlist)[1].split()
+    assert header == "i_p i_n q_p q_n sel0 sel1 sel2 sel3 sel4 iref out_p out_n VDD VSS".split()
+
+
+def test_interpolator_parts(interpolator_netlist):
+    models = [model_of(card) for card in instances(interpolator_netlist, "cml_interpolator")]
+    print("generators: two selectors, two drivers, adder, neutraliser, two buffer stages, bias, decap")
+    assert sorted(models) == sorted([
+        "cml_select_driver", "cml_select_driver", "cml_selector", "cml_selector", "cml_adder", "cml_neutraliser",
+        "cml_buffer_stage1", "cml_buffer_stage2", "cml_bias", "cap_cmim",
+    ])
+
+
+def test_only_kit_devices_in_leaf_cells(interpolator_netlist):
+    kit = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+    own = set(re.findall(r"(?m)^\.SUBCKT (\w+)", interpolator_netlist))
+    for subcircuit in own:
+        for card in instances(interpolator_netlist, subcircuit):
+            assert model_of(card) in kit | own, f"{subcircuit}: {card[0]} uses {model_of(card)}"
+    assert not re.search(r"(?mi)^[vibegfh]\w*\s", interpolator_netlist)
+
+
+def test_no_multiplier_on_own_subcircuits_of_the_interpolator(interpolator_netlist):
+    own = set(re.findall(r"(?m)^\.SUBCKT (\w+)", interpolator_netlist))
+    for subcircuit in own:
+        for card in instances(interpolator_netlist, subcircuit):
+            if model_of(card) in own:
+                assert not any(word.startswith("m=") for word in card), card
+
+
+def test_selectors_pass_straight_for_low_select(interpolator_netlist):
+    cards = {card[0]: card for card in instances(interpolator_netlist, "cml_selector")}
+    print("generators: straight gates on in_p to out_p, crossed gates on in_n to out_p")
+
+    # Check drain, gate and source of each transmission gate
+    assert cards["xmpsp"][1:4] == ["mid_p", "cross", "in_p"]
+    assert cards["xmnsp"][1:4] == ["mid_p", "straight", "in_p"]
+    assert cards["xmpcp"][1:4] == ["mid_p", "straight", "in_n"]
+    assert cards["xmncp"][1:4] == ["mid_p", "cross", "in_n"]
+    assert cards["xrp"][1:3] == ["mid_p", "out_p"]
+    drivers = {card[0]: card for card in instances(interpolator_netlist, "cml_select_driver")}
+    assert drivers["xmn1"][1:3] == ["straight", "sel"]
+    assert drivers["xmn2"][1:3] == ["cross", "straight"]
+
+
+def test_neutraliser_crosses_the_pairs(interpolator_netlist):
+    # Each device mirrors an off pair device, with gate and drain on the opposite output
+    pairs = {card[0]: card for card in instances(interpolator_netlist, "cml_adder_slice")}
+    cards = {card[0]: card for card in instances(interpolator_netlist, "cml_neutraliser")}
+    assert pairs["xm1p"][1:3] == ["out_n", "clk1_p"]
+    assert cards["xm1p"][1:5] == ["out_p", "clk1_p", "VDD", "VSS"]
+    assert cards["xm2n"][1:5] == ["out_n", "clk2_n", "VDD", "VSS"]
+    assert parameter(cards["xm1p"], "w") == pytest.approx(7 * parameter(pairs["xm1p"], "w"))
+    assert parameter(cards["xm1p"], "l") == pytest.approx(parameter(pairs["xm1p"], "l"))
+
+
+def test_buffer_is_non_inverting(interpolator_netlist):
+    for stage in ("cml_buffer_stage1", "cml_buffer_stage2"):
+        cards = {card[0]: card for card in instances(interpolator_netlist, stage)}
+        assert cards["xmp"][1:4] == ["out_n", "in_p", "source"]
+        assert cards["xmn"][1:4] == ["out_p", "in_n", "source"]
+        assert cards["xmtail"][1:4] == ["source", "vbuf", "VSS"]
+
+
+def test_bias_replica_and_decaps(interpolator_netlist):
+    cards = {card[0]: card for card in instances(interpolator_netlist, "cml_bias")}
+    print("generators: iref through the replica cascode, vbuf decoupled")
+    assert cards["xmcas"][1:4] == ["iref", "vcas", "replica"]
+    assert cards["xmtail"][1:4] == ["replica", "iref", "VSS"]
+    assert cards["xmstartup"][1:4] == ["vbp", "iref", "vcas"]
+    assert model_of(cards["xcvbuf"]) == "cap_cmim"
+
+    # Check that the tail and cascode bias nets of the adder carry at least 1 pF
+    adder = {card[0]: card for card in instances(interpolator_netlist, "cml_adder")}
+    for name in ("xcdec_vtail", "xcdec_vcas", ):
+        area_um2 = parameter(adder[name], "w") * parameter(adder[name], "l") * 1e12
+        assert area_um2 * 1.5 * 0.9 >= 1000.0

@@ -68,6 +68,46 @@ class Targets:
     # Hold PMOS that keeps an off pair's source near VDD
     hold_w_um: float = 2.0
 
+    # Quadrant selectors
+    # The input common mode of 1.05 V leaves the NMOS of each gate nearly off, so the PMOS
+    # carries the clock and the NMOS stays small
+    selector_pmos_w_um: float = 16.0
+    selector_nmos_w_um: float = 1.0
+    selector_resistor_ohm: float = 200.0
+    selector_resistor_width_um: float = 1.0
+    select_inverter_pmos_w_um: float = 2.0
+    select_inverter_nmos_w_um: float = 1.0
+
+    # Output buffer
+    buffer_stage1_current_ua: float = 420.0
+    buffer_stage1_load_ohm: float = 1200.0
+    buffer_stage2_current_ua: float = 560.0
+    buffer_stage2_load_ohm: float = 950.0
+    buffer_pair_w_um: float = 24.0
+    buffer_pair_fingers: int = 4
+    buffer_load_width_um: float = 1.0
+    buffer_tail_length_um: float = 0.5
+    # Buffer tails run denser than the adder tail, which keeps stage 2 under the width limit
+    buffer_tail_density_ratio: float = 1.5
+
+    # Bias generator
+    reference_current_ua: float = 50.0
+    mirror_current_ua: float = 25.0
+    cascode_bias_current_ua: float = 25.0
+    buffer_bias_current_ua: float = 35.0
+    # Width of the vcas diode at the unit current, scaled to its branch current. It sets vcas
+    # inside the window where the tail and the cascode keep their margins.
+    cascode_diode_w_um: float = 1.9
+    # Widen the replica cascode, which works in triode with its drain on vtail, so that the replica
+    # tail sits at the slice tail's V_DS
+    replica_cascode_width_ratio: float = 1.3
+    startup_w_um: float = 0.5
+    pmos_mirror_length_um: float = 0.5
+    pmos_mirror_vdsat_v: float = 0.2
+    kprime_pmos_ua_per_v2: float = 80.0
+    buffer_decap_pf: float = 1.0
+    supply_decap_pf: float = 2.0
+
 
 def round_up(value, step):
     """Round up to a multiple of step."""
@@ -174,6 +214,107 @@ def first_sizing(targets=Targets()):
         "adder.inverter_nmos": device(targets.inverter_nmos_w_um, MOS_MIN_L_UM, 1),
         "adder.decap_vtail": {"w_um": tail_decap, "l_um": tail_decap},
         "adder.decap_vcas": {"w_um": cascode_decap, "l_um": targets.cascode_decap_height_um},
+        # Cancel the overlap capacitance of the off clock pairs, which couples the unused clock into
+        # the outputs and splits the two codes of a corner pair
+        "neutraliser": device(7 * pair_w, targets.pair_length_um, 7 * fingers(pair_w, targets.finger_width_um)),
+        **selector_sizing(targets),
+        **buffer_sizing(targets, tail_w),
+        **bias_sizing(targets, tail_w, cascode_w),
+    }
+
+
+def scaled(width_um, from_ua, to_ua):
+    """Width of a device carrying to_ua at the current density of one carrying from_ua."""
+    return width_um * to_ua / from_ua
+
+
+def selector_sizing(targets):
+    """Sizes of the quadrant selectors and their drivers."""
+    resistor_w = targets.selector_resistor_width_um
+    return {
+        "selector": {"resistor_ohm": targets.selector_resistor_ohm},
+        "selector.pmos": device(targets.selector_pmos_w_um, MOS_MIN_L_UM, fingers(targets.selector_pmos_w_um, 2.0)),
+        "selector.nmos": device(targets.selector_nmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.resistor": {
+            "w_um": resistor_w,
+            "l_um": max(RPPD_MIN_L_UM, rppd_length_um(targets.selector_resistor_ohm, resistor_w)),
+        },
+        "selector.inverter_pmos": device(targets.select_inverter_pmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.inverter_nmos": device(targets.select_inverter_nmos_w_um, MOS_MIN_L_UM, 1),
+    }
+
+
+def buffer_unit_width_um(targets, adder_tail_w):
+    """Width of the buffer bias diode, the unit of the buffer tails."""
+    unit_w = scaled(adder_tail_w, targets.unit_current_ua, targets.buffer_bias_current_ua)
+    return unit_w / targets.buffer_tail_density_ratio
+
+
+def buffer_sizing(targets, adder_tail_w):
+    """Sizes of the two output buffer stages."""
+    # Scale the buffer tails from the adder tail's current density
+    unit_w = buffer_unit_width_um(targets, adder_tail_w)
+    sizing = {}
+    stages = (
+        ("stage1", targets.buffer_stage1_current_ua, targets.buffer_stage1_load_ohm),
+        ("stage2", targets.buffer_stage2_current_ua, targets.buffer_stage2_load_ohm),
+    )
+    for name, current, load in stages:
+        tail_w = scaled(unit_w, targets.buffer_bias_current_ua, current)
+        sizing[f"buffer.{name}"] = {
+            "current_ua": current,
+            "load_ohm": load,
+            "full_steer_swing_mv": round(current * load / 1000.0, 1),
+        }
+        sizing[f"buffer.{name}.pair"] = device(targets.buffer_pair_w_um, MOS_MIN_L_UM, targets.buffer_pair_fingers)
+        sizing[f"buffer.{name}.tail"] = device(tail_w, targets.buffer_tail_length_um, fingers(tail_w, targets.finger_width_um))
+        sizing[f"buffer.{name}.load"] = {
+            "w_um": targets.buffer_load_width_um,
+            "l_um": rppd_length_um(load, targets.buffer_load_width_um),
+        }
+    return sizing
+
+
+def bias_sizing(targets, adder_tail_w, adder_cascode_w):
+    """Sizes of the bias generator."""
+    unit = targets.unit_current_ua
+    reference = targets.reference_current_ua
+    mirror = targets.mirror_current_ua
+    cascode_bias = targets.cascode_bias_current_ua
+    buffer_bias = targets.buffer_bias_current_ua
+
+    # Size the PMOS mirror for its saturation voltage
+    pmos_w = round_up(
+        saturation_width_um(mirror, targets.pmos_mirror_length_um, targets.pmos_mirror_vdsat_v, targets.kprime_pmos_ua_per_v2),
+        0.5,
+    )
+    pmos_l = targets.pmos_mirror_length_um
+    tail_l, cascode_l = targets.tail_length_um, targets.cascode_length_um
+    buffer_unit_w = buffer_unit_width_um(targets, adder_tail_w)
+    decap = decap_side_um(targets.buffer_decap_pf)
+    supply_decap = decap_side_um(targets.supply_decap_pf)
+    return {
+        "bias": {
+            "reference_current_ua": reference,
+            "mirror_current_ua": mirror,
+            "cascode_bias_current_ua": cascode_bias,
+            "buffer_bias_current_ua": buffer_bias,
+            "total_current_ua": reference + mirror + cascode_bias + buffer_bias,
+        },
+        "bias.tail_replica": device(scaled(adder_tail_w, unit, reference), tail_l, 2),
+        "bias.cascode_replica": device(
+            scaled(adder_cascode_w, unit, reference) * targets.replica_cascode_width_ratio, cascode_l, 2
+        ),
+        "bias.mirror": device(scaled(adder_tail_w, unit, mirror), tail_l, 1),
+        "bias.mirror_cascode": device(scaled(adder_cascode_w, unit, mirror), cascode_l, 1),
+        "bias.startup": device(targets.startup_w_um, cascode_l, 1),
+        "bias.pmos_diode": device(pmos_w, pmos_l, 1),
+        "bias.pmos_vcas": device(scaled(pmos_w, mirror, cascode_bias), pmos_l, 1),
+        "bias.pmos_vbuf": device(scaled(pmos_w, mirror, buffer_bias), pmos_l, 1),
+        "bias.vcas_diode": device(scaled(targets.cascode_diode_w_um, unit, cascode_bias), cascode_l, 1),
+        "bias.vbuf_diode": device(buffer_unit_w, tail_l, 1),
+        "bias.decap_vbuf": {"w_um": decap, "l_um": decap},
+        "decap_supply": {"w_um": supply_decap, "l_um": supply_decap},
     }
 
 
@@ -214,7 +355,13 @@ def write_sizing(sizing, path):
 MOS_TABLES = [
     "adder.tail", "adder.cascode", "adder.pair",
     "adder.switch", "adder.hold", "adder.driver_pmos", "adder.driver_nmos", "adder.inverter_pmos", "adder.inverter_nmos",
+    "neutraliser", "selector.pmos", "selector.nmos", "selector.inverter_pmos", "selector.inverter_nmos",
+    "buffer.stage1.pair", "buffer.stage1.tail", "buffer.stage2.pair", "buffer.stage2.tail",
+    "bias.tail_replica", "bias.cascode_replica", "bias.mirror", "bias.mirror_cascode", "bias.startup", "bias.pmos_diode", "bias.pmos_vcas",
+    "bias.pmos_vbuf", "bias.vcas_diode", "bias.vbuf_diode",
 ]
+RESISTOR_TABLES = ["adder.load", "selector.resistor", "buffer.stage1.load", "buffer.stage2.load"]
+DECAP_TABLES = ["adder.decap_vtail", "adder.decap_vcas", "bias.decap_vbuf", "decap_supply"]
 
 
 def lookup(sizing, dotted, source):
@@ -250,10 +397,11 @@ def check_sizing(sizing, source):
             raise SizingError(f"{source}: {dotted}.ng = {count} is not a whole number")
         if width / count < MOS_MIN_W_UM:
             raise SizingError(f"{source}: {dotted} fingers of {width / count:.3f} um are below {MOS_MIN_W_UM} um")
-    load = lookup(sizing, "adder.load", source)
-    number(load, "w_um", "adder.load", source, RPPD_MIN_W_UM, 20.0)
-    number(load, "l_um", "adder.load", source, RPPD_MIN_L_UM, 200.0)
-    for dotted in ("adder.decap_vtail", "adder.decap_vcas"):
+    for dotted in RESISTOR_TABLES:
+        load = lookup(sizing, dotted, source)
+        number(load, "w_um", dotted, source, RPPD_MIN_W_UM, 20.0)
+        number(load, "l_um", dotted, source, RPPD_MIN_L_UM, 200.0)
+    for dotted in DECAP_TABLES:
         decap = lookup(sizing, dotted, source)
         width = number(decap, "w_um", dotted, source, CMIM_MIN_UM, math.inf)
         length = number(decap, "l_um", dotted, source, CMIM_MIN_UM, math.inf)

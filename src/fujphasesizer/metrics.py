@@ -11,6 +11,7 @@ from .codemap import CODE_COUNT, CODE_MAP, CORNER_PAIRS, LSB_DEG, POSITION_INDIC
 
 MISSING_DEVIATION_LSB = 14.0
 QUADRANT_CODE_COUNT = 8
+FFT_SAMPLES = 1024
 TABLE_FIELDS = ("index", "phase_deg", "swing_p_mv", "swing_n_mv", "supply_ma")
 
 
@@ -52,6 +53,26 @@ class QuadrantFigures(Figures):
     swing_mvpp: float
     supply_ma: float
     missing_codes: int
+
+
+@dataclass(frozen=True)
+class HistoryFigures(Figures):
+    """Change of each code between its first visit and its visit after a full sweep."""
+
+    history_lsb: float
+    history_code: int
+    history_supply_pct: float
+    missing_codes: int
+
+
+@dataclass(frozen=True)
+class MethodAgreement:
+    """Zero-crossing phases against FFT phases, after their common offset."""
+
+    offset_lsb: float
+    diff_lsb: float
+    diff_index: int
+    compared_codes: int
 
 
 @dataclass(frozen=True)
@@ -218,6 +239,115 @@ def quadrant_figures(phases_deg, swing_p_mv, swing_n_mv, supply_ma):
         supply_ma=float(max(supply_ma)),
         missing_codes=sum(phase is None for phase in phases_deg),
     )
+
+
+# Zero crossings and duty cycle
+def crossing_phase_deg(reference_s, output_s, period_s):
+    """Lag of an output crossing behind the reference crossing, in [0, 360) degrees, or None."""
+    if output_s is None:
+        return None
+    return float(((output_s - reference_s) / period_s * 360.0) % 360.0)
+
+
+def duty_error_lsb(rise_s, fall_s, period_s):
+    """Falling crossing less rising crossing less half a period, on the circle, in LSB."""
+    if rise_s is None or fall_s is None:
+        return MISSING_DEVIATION_LSB
+    return float(wrap180((fall_s - rise_s) / period_s * 360.0 - 180.0)) / LSB_DEG
+
+
+def duty_lsb(errors_lsb):
+    """Largest duty-cycle error over the codes."""
+    return float(max(abs(error) for error in errors_lsb))
+
+
+# FFT phase
+def fundamental_phase_deg(times_s, values, start_s, period_s, samples=FFT_SAMPLES):
+    """Phase of the fundamental over one whole period from start, in degrees."""
+    # Resample onto an even grid by linear interpolation between the simulator's time points.
+    # The simulator steps unevenly, finer at every edge, and the FFT needs even spacing. Linear
+    # interpolation is the rule that ngspice's meas applies between time points, and 1024 samples
+    # a period leave its own error far below the simulator's step.
+    grid = start_s + period_s * np.arange(samples) / samples
+    resampled = np.interp(grid, np.asarray(times_s, dtype=float), np.asarray(values, dtype=float))
+
+    # Take the first bin, one cycle over the span
+    coefficient = np.fft.rfft(resampled)[1]
+    return float(np.degrees(np.angle(coefficient)))
+
+
+def fft_lag_deg(times_s, reference, output, start_s, period_s, samples=FFT_SAMPLES):
+    """Lag of the output's fundamental behind the reference's, in [0, 360) degrees."""
+    reference_deg = fundamental_phase_deg(times_s, reference, start_s, period_s, samples)
+    output_deg = fundamental_phase_deg(times_s, output, start_s, period_s, samples)
+    return float((reference_deg - output_deg) % 360.0)
+
+
+# Agreement of two phase measurements
+def circular_mean_of_deg(angles_deg):
+    """Mean direction of several angles, in [-180, 180) degrees."""
+    radians = np.radians(np.asarray(angles_deg, dtype=float))
+    return float(wrap180(np.degrees(np.arctan2(np.sin(radians).sum(), np.cos(radians).sum()))))
+
+
+def method_agreement(crossing_deg, fft_deg):
+    """Common offset of two phase lists and the largest difference left once it is removed."""
+    if len(crossing_deg) != len(fft_deg):
+        raise ValueError(f"{len(crossing_deg)} crossing phases against {len(fft_deg)} FFT phases")
+
+    # Compare only codes that both methods measured
+    pairs = [(index, float(wrap180(one - other))) for index, (one, other) in enumerate(zip(crossing_deg, fft_deg))
+             if one is not None and other is not None]
+    if not pairs:
+        raise ValueError("no code has a phase in both methods, so they cannot be compared")
+    offset = circular_mean_of_deg([difference for _, difference in pairs])
+
+    # Keep the first code on a tie
+    diff, diff_index = -1.0, pairs[0][0]
+    for index, difference in pairs:
+        remaining = abs(float(wrap180(difference - offset))) / LSB_DEG
+        if remaining > diff:
+            diff, diff_index = remaining, index
+    return MethodAgreement(offset / LSB_DEG, diff, diff_index, len(pairs))
+
+
+def largest_phase_difference(first_deg, second_deg):
+    """Largest phase difference between two lists of the same codes, in LSB, and its index."""
+    if len(first_deg) != len(second_deg):
+        raise ValueError(f"{len(first_deg)} phases against {len(second_deg)}")
+
+    # Keep the first code on a tie
+    worst, worst_index = -1.0, 0
+    for index, (one, other) in enumerate(zip(first_deg, second_deg)):
+        if one is None or other is None:
+            difference = MISSING_DEVIATION_LSB
+        else:
+            difference = abs(float(wrap180(one - other))) / LSB_DEG
+        if difference > worst:
+            worst, worst_index = difference, index
+    return worst, worst_index
+
+
+# History
+def history_figures(first_phases_deg, second_phases_deg, first_supply_ma, second_supply_ma):
+    """Change of each code between two visits, listed by code index."""
+    for name, values in (("first_phases_deg", first_phases_deg), ("second_phases_deg", second_phases_deg),
+                         ("first_supply_ma", first_supply_ma), ("second_supply_ma", second_supply_ma)):
+        if len(values) != CODE_COUNT:
+            raise ValueError(f"{name}: {len(values)} values, expected {CODE_COUNT}")
+
+    # Phase change, 14 LSB for a code without a crossing in either visit
+    worst, worst_index = largest_phase_difference(first_phases_deg, second_phases_deg)
+
+    # Supply change against the first visit
+    supply_pct = 0.0
+    for index, (first, second) in enumerate(zip(first_supply_ma, second_supply_ma)):
+        if not (_is_finite(first) and _is_finite(second)) or first <= 0:
+            raise ValueError(f"supply of code {index}: {first!r} then {second!r}, expected a positive first visit")
+        supply_pct = max(supply_pct, abs(second - first) / first * 100.0)
+
+    missing = sum(one is None or other is None for one, other in zip(first_phases_deg, second_phases_deg))
+    return HistoryFigures(worst, worst_index, supply_pct, missing)
 
 
 # Input checks

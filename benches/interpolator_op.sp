@@ -1,0 +1,99 @@
+* cml_interpolator operating point, headroom margins at every stage
+
+* Defaults for a run by hand; the corner's parameters follow and win
+.param vdd=1.2 vswing=0.3 iref=50u
+
+* Supply and reference, the reference drawn from the supply
+vdd vdd 0 {vdd}
+iref vdd iref {iref}
+
+* Every input at the crossing, where the pair sources sit lowest
+vip i_p 0 {vdd-vswing/2}
+vin i_n 0 {vdd-vswing/2}
+vqp q_p 0 {vdd-vswing/2}
+vqn q_n 0 {vdd-vswing/2}
+
+* Quadrant 0, code 7, every adder bit on clk1
+vsel0 sel0 0 {vdd}
+vsel1 sel1 0 {vdd}
+vsel2 sel2 0 {vdd}
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+
+* Start the operating point near the bias point, because from zero the bias loop carries no
+* current. Shunt every node with 1 Tohm, because gate-only nets such as the selector outputs
+* float while the Newton steps pass through states with the gates off, and some mismatch
+* samples then find no operating point. The shunts draw at most 1.2 pA a node.
+.options rshunt=1e12
+.nodeset v(iref)=0.4 v(xdut.vcas)=0.8 v(xdut.vbuf)=0.42
+
+* Device under test
+xdut i_p i_n q_p q_n sel0 sel1 sel2 sel3 sel4 iref out_p out_n vdd 0 cml_interpolator
+
+.control
+op
+
+* Margins of V_DS above the saturation voltage, and currents
+let margin = 1000 * (@n.xdut.xadder.xslice0_0.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice0_0.xmtail.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xadder.xslice0_0.xmtail.nsg13_lv_nmos[ids]
+echo "adder_slice0_tail_margin_mv = $&margin"
+echo "adder_slice0_tail_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xadder.xslice0_0.xmcas.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice0_0.xmcas.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xadder.xslice0_0.xmcas.nsg13_lv_nmos[ids]
+echo "adder_slice0_cascode_margin_mv = $&margin"
+echo "adder_slice0_cascode_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xadder.xslice2_0.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice2_0.xmtail.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xadder.xslice2_0.xmtail.nsg13_lv_nmos[ids]
+echo "adder_slice2_tail_margin_mv = $&margin"
+echo "adder_slice2_tail_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[ids]
+echo "adder_slice2_cascode_margin_mv = $&margin"
+echo "adder_slice2_cascode_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[ids]
+echo "stage1_tail_margin_mv = $&margin"
+echo "stage1_tail_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbuffer1.xmp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer1.xmp.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbuffer1.xmp.nsg13_lv_nmos[ids]
+echo "stage1_pair_margin_mv = $&margin"
+echo "stage1_pair_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbuffer2.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xbuffer2.xmtail.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbuffer2.xmtail.nsg13_lv_nmos[ids]
+echo "stage2_tail_margin_mv = $&margin"
+echo "stage2_tail_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbuffer2.xmp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer2.xmp.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbuffer2.xmp.nsg13_lv_nmos[ids]
+echo "stage2_pair_margin_mv = $&margin"
+echo "stage2_pair_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbias.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmtail.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbias.xmtail.nsg13_lv_nmos[ids]
+echo "replica_tail_margin_mv = $&margin"
+echo "replica_tail_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbias.xmcas.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmcas.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbias.xmcas.nsg13_lv_nmos[ids]
+echo "replica_cascode_margin_mv = $&margin"
+echo "replica_cascode_current_ua = $&current"
+let margin = 1000 * (@n.xdut.xbias.xmmirror.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmmirror.nsg13_lv_nmos[vdss])
+let current = 1e6 * @n.xdut.xbias.xmmirror.nsg13_lv_nmos[ids]
+echo "mirror_margin_mv = $&margin"
+echo "mirror_current_ua = $&current"
+let margin = 1000 * (abs(@n.xdut.xbias.xmpvcas.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpvcas.nsg13_lv_pmos[vdss]))
+let current = 1e6 * abs(@n.xdut.xbias.xmpvcas.nsg13_lv_pmos[ids])
+echo "pmos_vcas_margin_mv = $&margin"
+echo "pmos_vcas_current_ua = $&current"
+let margin = 1000 * (abs(@n.xdut.xbias.xmpvbuf.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpvbuf.nsg13_lv_pmos[vdss]))
+let current = 1e6 * abs(@n.xdut.xbias.xmpvbuf.nsg13_lv_pmos[ids])
+echo "pmos_vbuf_margin_mv = $&margin"
+echo "pmos_vbuf_current_ua = $&current"
+
+* Bias nets and supply
+let supply = -1000 * i(vdd)
+echo "vtail_v = $&v(iref)"
+echo "vcas_v = $&v(xdut.vcas)"
+echo "vbuf_v = $&v(xdut.vbuf)"
+echo "pair_source_v = $&v(xdut.xadder.xslice2_0.source1)"
+echo "stage1_source_v = $&v(xdut.xbuffer1.source)"
+echo "stage2_source_v = $&v(xdut.xbuffer2.source)"
+echo "supply_ma = $&supply"
+.endc

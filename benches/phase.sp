@@ -1,0 +1,108 @@
+* cml_interpolator phase testbench, all 32 codes in one transient
+
+* Defaults for a run by hand; the corner's parameters follow and win
+.param vdd=1.2 fin=2e9 vswing=0.3 tedge=80p cload=30f
+
+* Timing: settle, then per code one settling period and one measured period
+* A longer window (window=20n) dwells on each code and measures its last period.
+* history=1 sweeps the 32 codes twice in nominal order, for the history figures.
+.param history=0
+.param period={1/fin}
+* Start the CI form two periods after the operating point, which moved no code at ss_cold by
+* more than 0.01 LSB against six. Give the history form 40 periods, because the bias nets take
+* about 4 ns to reach their clocked level and the first sweep would otherwise carry that drift.
+.param settle={history ? 40/fin : 2/fin}
+.param window={2/fin}
+.param slew=30p
+.param maxstep=15p
+.param iref=50u
+.csparam period={period}
+.csparam settle={settle}
+.csparam window={window}
+.csparam maxstep={maxstep}
+.csparam history={history}
+.csparam windows={history ? 64 : 32}
+
+* Supply, metering the bias reference too
+vdd vdd 0 {vdd}
+iref vdd iref {iref}
+
+* Quadrature inputs, I rising at every period and Q a quarter period later
+vip i_p 0 pulse({vdd-vswing} {vdd} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vin i_n 0 pulse({vdd} {vdd-vswing} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vqp q_p 0 pulse({vdd-vswing} {vdd} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vqn q_n 0 pulse({vdd} {vdd-vswing} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+
+* Select lines, one code index per window
+.include $ROOT/benches/phase_codes.spi
+
+* Start the operating point near its solution for index 0 or 7 with I and Q low, because from
+* zero the bias loop carries no current and the gmin and source stepping of some mismatch
+* samples fail. Shunt every node with 1 Tohm, because gate-only nets such as the selector
+* outputs float while the Newton steps pass through states with the gates off. The shunts draw
+* at most 1.2 pA a node.
+.options rshunt=1e12
+.nodeset v(iref)=0.4 v(xdut.vcas)=0.8 v(xdut.vbuf)=0.42
+.nodeset v(xdut.clk1_p)=0.9 v(xdut.clk1_n)=1.2 v(xdut.clk2_p)=0.9 v(xdut.clk2_n)=1.2
+.nodeset v(xdut.adder_p)=0.83 v(xdut.adder_n)=1.2 v(xdut.stage1_p)=0.7 v(xdut.stage1_n)=1.2
+.nodeset v(out_p)=0.67 v(out_n)=1.2
+.nodeset v(xdut.straight3)=1.2 v(xdut.cross3)=0 v(xdut.straight4)=1.2 v(xdut.cross4)=0
+
+* Device under test and its loads
+xdut i_p i_n q_p q_n sel0 sel1 sel2 sel3 sel4 iref out_p out_n vdd 0 cml_interpolator
+cop out_p 0 {cload}
+con out_n 0 {cload}
+
+.control
+let tstop = settle + windows*window
+tran 5p $&tstop 0 $&maxstep
+let vref = v(i_p) - v(i_n)
+let vout = v(out_p) - v(out_n)
+let isupply = -i(vdd)
+
+* Measure the last period of each window
+* Take the first two output crossings after early, never the first after start: meas skips
+* a crossing between td and the next time point, which would lose a code whose crossing lies
+* within one step after start. The post script keeps the first crossing from start onward.
+let k = 0
+while k < windows
+  let start = settle + (k+1)*window - period
+  let stop = start + period
+  let early = start - period/4
+  set name = tref_$&k
+  meas tran $name when vref=0 rise=1 td=$&early
+  set name = tout_$&k
+  meas tran $name when vout=0 rise=1 td=$&early
+  set name = tout2_$&k
+  meas tran $name when vout=0 rise=2 td=$&early
+  set name = tfall_$&k
+  meas tran $name when vout=0 fall=1 td=$&early
+  set name = tfall2_$&k
+  meas tran $name when vout=0 fall=2 td=$&early
+  set name = maxp_$&k
+  meas tran $name max v(out_p) from=$&start to=$&stop
+  set name = minp_$&k
+  meas tran $name min v(out_p) from=$&start to=$&stop
+  set name = maxn_$&k
+  meas tran $name max v(out_n) from=$&start to=$&stop
+  set name = minn_$&k
+  meas tran $name min v(out_n) from=$&start to=$&stop
+  set name = supply_$&k
+  meas tran $name avg isupply from=$&start to=$&stop
+  let k = k + 1
+end
+
+* Write the waveforms for the FFT phases
+set wr_singlescale
+set wr_vecnames
+wrdata phase_wave.dat vout vref
+echo "windows = $&windows"
+echo "period_s = $&period"
+echo "window_s = $&window"
+echo "settle_s = $&settle"
+echo "history = $&history"
+
+* Report the cost of the run for CI
+rusage all
+shell sh $ROOT/benches/ngspice_cpu.sh
+.endc

@@ -1,0 +1,300 @@
+"""Interpolator phase figures from the bench log and waveforms."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+from fujphasesizer import metrics  # noqa: E402
+from fujphasesizer.codemap import CODE_COUNT, LSB_DEG, POSITION_INDICES  # noqa: E402
+from fujphasesizer.measures import MeasureError, optional, parse_measures, read_log, require  # noqa: E402
+
+WAVE_FILE = "phase_wave.dat"
+WAVE_COLUMNS = ("time", "vout", "vref")
+FFT_DIFF_LIMIT_LSB = 0.3
+FFT_OFFSET_LIMIT_LSB = 1.0
+
+# Accept a crossing printed just before its period starts, since the log prints seven digits
+PRINT_TOLERANCE = 1e-6
+
+# Code index of each window in the two forms
+CI_ORDER = tuple(range(CODE_COUNT))
+NOMINAL_ORDER = tuple(index for indices in POSITION_INDICES for index in indices)
+HISTORY_ORDER = NOMINAL_ORDER * 2
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Period and windows of one run."""
+
+    period: float
+    window: float
+    settle: float
+    history: int
+    windows: int
+
+    def start(self, window):
+        """Start of the measured period, the last of the window."""
+        return self.settle + (window + 1) * self.window - self.period
+
+    def order(self):
+        """Code index of each window."""
+        return HISTORY_ORDER if self.history else CI_ORDER
+
+
+@dataclass(frozen=True)
+class Window:
+    """Measures of one window."""
+
+    index: int
+    start: float
+    reference: float
+    rise: float
+    fall: float
+    swing_p_mv: float
+    swing_n_mv: float
+    supply_ma: float
+
+
+# Log
+def read_timing(values, source):
+    """Timing of the run, checked against the form that it names."""
+    period = require(values, "period_s", source)
+    window = require(values, "window_s", source)
+    settle = require(values, "settle_s", source)
+    history = require(values, "history", source)
+    windows = require(values, "windows", source)
+
+    # Check the form and the window count
+    if history not in (0.0, 1.0):
+        raise MeasureError(f"{source}: history = {history:g}, expected 0 or 1")
+    expected = len(HISTORY_ORDER if history else CI_ORDER)
+    if windows != expected:
+        raise MeasureError(f"{source}: windows = {windows:g}, expected {expected} with history = {history:g}")
+
+    # Check the spans
+    if period <= 0:
+        raise MeasureError(f"{source}: period_s = {period:g} is not positive")
+    if window < period:
+        raise MeasureError(f"{source}: window_s = {window:g} is shorter than one period ({period:g} s)")
+    if settle < period / 4:
+        raise MeasureError(f"{source}: settle_s = {settle:g} leaves no room before the first window")
+    return Timing(period, window, settle, int(history), int(windows))
+
+
+def first_crossing(values, names, start, period, source):
+    """The first of several crossings that lies in the measured period, or None."""
+    tolerance = PRINT_TOLERANCE * (abs(start) + period)
+    for name in names:
+        time = optional(values, name, source)
+        if time is not None and start - tolerance <= time < start + period - tolerance:
+            return time
+    return None
+
+
+def read_windows(text, source):
+    """Timing and per-window measures of one run."""
+    values = parse_measures(text)
+    timing = read_timing(values, source)
+    windows = []
+    for window, index in enumerate(timing.order()):
+        start = timing.start(window)
+
+        # Check that the reference crossed near the start of the period
+        reference = require(values, f"tref_{window}", source)
+        if not start - timing.period / 4 <= reference < start + 3 * timing.period / 4:
+            raise MeasureError(f"{source}: tref_{window} = {reference:g} is not within a period of {start:g}")
+
+        # Keep the first output crossings from the start of the period
+        rise = first_crossing(values, (f"tout_{window}", f"tout2_{window}"), start, timing.period, source)
+        fall = first_crossing(values, (f"tfall_{window}", f"tfall2_{window}"), start, timing.period, source)
+
+        # Read swings and current
+        swing_p = 1000.0 * (require(values, f"maxp_{window}", source) - require(values, f"minp_{window}", source))
+        swing_n = 1000.0 * (require(values, f"maxn_{window}", source) - require(values, f"minn_{window}", source))
+        supply = 1000.0 * require(values, f"supply_{window}", source)
+        windows.append(Window(index, start, reference, rise, fall, swing_p, swing_n, supply))
+    return timing, windows
+
+
+def crossing_phases(timing, windows):
+    """Zero-crossing phase of every window."""
+    return [metrics.crossing_phase_deg(window.reference, window.rise, timing.period) for window in windows]
+
+
+# Waveforms
+def read_waveform(path):
+    """Time, output and reference columns of the bench's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: waveform file not found")
+    lines = path.read_text(errors="replace").splitlines()
+
+    # Check the header
+    if not lines or tuple(lines[0].split()) != WAVE_COLUMNS:
+        found = lines[0].strip() if lines else "nothing"
+        raise MeasureError(f"{path}:1: expected the header {' '.join(WAVE_COLUMNS)}, read {found!r}")
+
+    # Read the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(WAVE_COLUMNS):
+            raise MeasureError(f"{path}:{number}: expected {len(WAVE_COLUMNS)} numbers, read {line.strip()!r}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not finite")
+        if rows and row[0] < rows[-1][0]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    columns = np.array(rows).T
+    return columns[0], columns[1], columns[2]
+
+
+def fft_phases(path, timing, windows, crossing_deg):
+    """FFT phase of every window, None where the zero crossing is missing."""
+    times, output, reference = read_waveform(path)
+    phases = []
+    for window, crossing in zip(windows, crossing_deg):
+        # Check that the samples cover the measured period
+        tolerance = PRINT_TOLERANCE * (abs(window.start) + timing.period)
+        if times[0] > window.start + tolerance or times[-1] < window.start + timing.period - tolerance:
+            raise MeasureError(f"{path}: the samples do not cover the measured period of code {window.index}")
+
+        # Count a code without a rising crossing as missing in both methods
+        if crossing is None:
+            phases.append(None)
+        else:
+            phases.append(metrics.fft_lag_deg(times, reference, output, window.start, timing.period))
+    return phases
+
+
+# Figures
+def ci_figures(timing, windows, wave_path):
+    """Figures of the CI or long form, by code index."""
+    crossing_deg = crossing_phases(timing, windows)
+    swing_p = [window.swing_p_mv for window in windows]
+    swing_n = [window.swing_n_mv for window in windows]
+    supply = [window.supply_ma for window in windows]
+    result = metrics.phase_figures(crossing_deg, swing_p, swing_n, supply).as_dict("phase")
+
+    # Duty cycle of every code
+    errors = [metrics.duty_error_lsb(window.rise, window.fall, timing.period) for window in windows]
+    result["phase.duty_lsb"] = metrics.duty_lsb(errors)
+
+    # FFT phases and their INL
+    fft_deg = fft_phases(wave_path, timing, windows, crossing_deg)
+    result["phase.fft_inl_lsb"] = metrics.phase_figures(fft_deg, swing_p, swing_n, supply).inl_lsb
+
+    # Hold the common offset, then the difference left once it is removed
+    try:
+        agreement = metrics.method_agreement(crossing_deg, fft_deg)
+    except ValueError as error:
+        raise MeasureError(f"{wave_path}: {error}") from None
+    if abs(agreement.offset_lsb) > FFT_OFFSET_LIMIT_LSB:
+        raise MeasureError(
+            f"{wave_path}: fft_offset_lsb = {agreement.offset_lsb:.3f} is beyond {FFT_OFFSET_LIMIT_LSB:g} LSB, "
+            "so the zero crossings and the FFT phases disagree at every code"
+        )
+    result["phase.fft_diff_lsb"] = agreement.diff_lsb
+    result["phase.fft_offset_lsb"] = agreement.offset_lsb
+
+    # Flag a code whose two phases differ by more than harmonics and duty error explain
+    # Report it rather than stop, because a real waveform can come near the limit and the
+    # offset check above already stops a swapped edge.
+    flagged = agreement.diff_lsb > FFT_DIFF_LIMIT_LSB
+    result["phase.fft_flag"] = int(flagged)
+    result["phase.fft_diff_code"] = int(agreement.diff_index)
+    if flagged:
+        print(
+            f"phase_post: warning: {wave_path}: code {agreement.diff_index}: the zero crossing and the FFT phase "
+            f"differ by {agreement.diff_lsb:.3f} LSB after the common offset, beyond {FFT_DIFF_LIMIT_LSB:g} LSB",
+            file=sys.stderr,
+        )
+    return result
+
+
+def history_figures(timing, windows, source):
+    """Figures of the history form, by code index."""
+    crossing_deg = crossing_phases(timing, windows)
+
+    # Sort both visits by code index
+    visits = [[None] * CODE_COUNT for _ in range(2)]
+    supplies = [[0.0] * CODE_COUNT for _ in range(2)]
+    for number, (window, phase) in enumerate(zip(windows, crossing_deg)):
+        visit = number // CODE_COUNT
+        visits[visit][window.index] = phase
+        supplies[visit][window.index] = window.supply_ma
+    try:
+        return metrics.history_figures(visits[0], visits[1], supplies[0], supplies[1]).as_dict("phase")
+    except ValueError as error:
+        raise MeasureError(f"{source}: {error}") from None
+
+
+def figures(folder):
+    """Printed figures of one run folder."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    timing, windows = read_windows(read_log(log), str(log))
+    if timing.history:
+        return history_figures(timing, windows, str(log))
+    return ci_figures(timing, windows, folder / WAVE_FILE)
+
+
+# Two runs
+def code_phases(folder):
+    """Zero-crossing phase of every code of a CI or long-form run."""
+    log = Path(folder) / "run.log"
+    timing, windows = read_windows(read_log(log), str(log))
+    if timing.history:
+        raise MeasureError(f"{log}: a history run has two phases per code, so it cannot be compared")
+    return crossing_phases(timing, windows)
+
+
+def largest_difference(first_folder, second_folder):
+    """Largest phase difference of a code between two runs, in LSB, and its index."""
+    first, second = code_phases(first_folder), code_phases(second_folder)
+    for index, (one, other) in enumerate(zip(first, second)):
+        if one is None or other is None:
+            raise MeasureError(f"code {index} has no crossing in {first_folder if one is None else second_folder}")
+    return metrics.largest_phase_difference(first, second)
+
+
+def main():
+    arguments = sys.argv[1:]
+    try:
+        # Compare two runs, for the dwell check
+        if arguments[:1] == ["--compare"]:
+            if len(arguments) != 3:
+                raise MeasureError("--compare takes two run folders")
+            difference, index = largest_difference(arguments[1], arguments[2])
+            print(f"largest code difference = {difference:.4f} LSB at code {index}")
+            return 0
+
+        folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
+        result = figures(folder)
+    except (MeasureError, ValueError) as error:
+        print(f"phase_post: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures under the bench's names
+    for name, value in result.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name.split('.', 1)[1]} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

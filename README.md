@@ -19,7 +19,9 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Operating point testbench, headroom margins of the stack | benches/adder_op.sp | built |
 | Bench bias replicas | benches/adder_bias.spi | built |
 | Wiring capacitance and simulation cost readers | src/fujphasesizer/wiring.py, src/fujphasesizer/rusage.py | built |
-| Quadrant selectors, output buffer, bias, whole interpolator | | not built |
+| Whole interpolator netlist: quadrant selectors and their drivers, adder, feedthrough neutraliser, two-stage output buffer, bias generator, supply decoupling | generators/cml_interpolator.py | built, not laid out |
+| Phase testbench, all 32 codes in one transient, with the FFT cross-check and the history form | benches/phase.sp, benches/phase_codes.spi, benches/phase_post.py, generators/phase_codes.py | built |
+| Interpolator operating point testbench | benches/interpolator_op.sp | built |
 | Divider | | not built |
 
 signoff/pending lists every row and part that is not met or not built yet.
@@ -75,6 +77,26 @@ The adder_settle bench holds vtail and vcas with ideal sources at the operating 
 | adder_settle.step_charge_bit0_fc | charge drawn from vcas over the window after the 7 to 6 step |
 | adder_settle.step_charge_bits01_fc | the same after the 6 to 5 step |
 | adder_settle.step_charge_4to3_fc | the same after the 4 to 3 step, where every slice swaps |
+
+The phase bench drives the whole interpolator with the trapezoidal I, Ibar, Q and Qbar of the corner and steps through the 32 code indices, one per window of one settling and one measured period, in index order (sel4 is the most significant bit). It sources the 50 uA reference from the VDD source, so the supply figure includes it. Its post script prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| phase.dnl_lsb, phase.inl_lsb, phase.corner_pair_lsb | linearity over the 28 positions from the rising zero crossings |
+| phase.swing_mvpp | smallest single-ended swing of out_p and out_n over all codes |
+| phase.supply_ma | largest mean supply current of a code, reference included |
+| phase.missing_codes | codes without a rising crossing in their measured period, each scored 14 LSB |
+| phase.duty_lsb | largest duty-cycle error of the output, from the falling crossings |
+| phase.fft_inl_lsb | INL of the phases of the fundamental, by a numpy FFT of each measured period |
+| phase.fft_diff_lsb, phase.fft_diff_code | largest difference between the two phases of a code once their common offset is removed, and its code |
+| phase.fft_offset_lsb | the common offset between the two methods |
+| phase.fft_flag | 1 when fft_diff_lsb is above 0.3 LSB |
+
+The post script stops, and the run fails, when the common offset exceeds 1 LSB, because then the crossings were taken on the wrong edge. Above 0.3 LSB of difference it only sets fft_flag and names the code on stderr, because a code that has not settled in its measured period legitimately separates the two methods.
+
+With `--at history=1` the bench sweeps the 32 codes twice in nominal order, so that no step exceeds one position, and prints phase.history_lsb, phase.history_code and phase.history_supply_pct. The rows history and history_supply judge them. With `--at window=20n` it dwells 20 ns on every code and measures the last period, and `.venv/bin/python benches/phase_post.py --compare A B` prints the largest code difference between two run folders. Give `--samples 0` to `signoff sim` while you work on the phase bench, since its mismatch rows otherwise add 30 sample runs at tt.
+
+The interpolator_op bench holds code index 7 with every input at its crossing and prints the V_DS margin above saturation and the current of the adder, buffer and bias devices, and the bias voltages. Run it with `--schematic`.
 
 The adder_op bench holds code 7 with both clock pairs at their crossing and prints V_DS less the saturation voltage (PSP vdss) of the tail, the cascode and the switch of two slices. It reads device parameters, so run it with `--schematic`. Give `--at vcas_level=0.80,0.85` to hold vcas at fixed levels in place of the replica.
 
