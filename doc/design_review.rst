@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - A 0.38 V full-steer adder swing cannot meet swing and DNL together. Edges slow enough for DNL under 0.5 LSB leave 151 to 243 mV at ff with bcs (model).
      - breaks swing or dnl
      - A limiting output buffer of two stages follows the adder, and the sizer uses the pair transfer curve and an edge model.
-     - Adder sweep of the selector stand-in at five corners in runs/adder.md. The sweep with the real selector and buffer is not run yet.
+     - Adder sweep of the selector stand-in at five corners in runs/adder.md. With the passive selectors and the two-stage buffer of the whole interpolator, the schematic phase bench reads 487 to 558 mVpp and a DNL of 0.32 to 0.55 LSB at the five corners (runs/interpolator-schematic.md). The DNL misses only at ss_hot, from settling (R33).
      - open
    * - R3
      - The mismatch estimate left out the pair factor and the worst-of-30 rule, so mc_dnl fails near the arctan law with 4/0.13 um pairs.
@@ -37,7 +37,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - Code steps collapse the cascode bias. At the code 4 to 3 step all seven slices swap cascodes and pull a 20 fF net from 0.87 V to about 0.22 V.
      - breaks dnl, inl, swing
      - cap_cmim on both bias nets inside cml_adder, 28 by 28 um (1.06 pF at the low corner) on vtail and 118 by 17 um (2.7 pF) on vcas. The cascodes no longer swap at a code step (R31), so the extracted step charge from vcas is now under 0.12 fC at every corner (runs/adder-steering.md).
-     - tests/test_generators.py checks both capacitors. The dwell comparison of R16 on the whole interpolator is not run yet.
+     - tests/test_generators.py checks both capacitors. On the whole interpolator the bias generator holds the window means of vcas within 0.43 mV over the 32 codes at every corner (runs/interpolator-schematic.md).
      - open
    * - R5
      - An eight-parameter arctan model cannot reach 0.1 LSB against the estimated law.
@@ -103,13 +103,13 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - The measured window rested on an ideal bias and an ideal selector.
      - breaks swing or mc_dnl
      - Passive transmission-gate selectors with series rppd shaping.
-     - The selectors are not built yet.
+     - The selectors are built (generators/cml_interpolator.py) and sized by the schematic runs in runs/interpolator-schematic.md. The search with mismatch is not built yet.
      - open
    * - R16
      - Decoupled bias nets recover slowly, so the one-period bench may compare two unsettled states.
      - breaks corner_pair
      - The CI bench is checked against a 20 ns dwell per code at ss_cold.
-     - On the extracted adder alone at ss_cold, with the bench's bias replicas, the one-period bench and the 20 ns dwell now differ by 0.0127 LSB at code 3, against 0.065 LSB with the previous steering (runs/adder.md). The whole interpolator with its own bias generator is not built yet.
+     - On the extracted adder alone at ss_cold, with the bench's bias replicas, the one-period bench and the 20 ns dwell now differ by 0.0127 LSB at code 3, against 0.065 LSB with the previous steering (runs/adder.md). On the schematic of the whole interpolator at ss_cold they differ by up to 0.13 LSB, at codes measured in the period after a step of all seven slices or of a selector (runs/settling.md, R33). The bias nets are not the cause, because every code has settled one period later.
      - open
    * - R17
      - A 5 ps tran step also caps the internal step at 5 ps, which doubles the bench time.
@@ -139,8 +139,8 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - The phase of a code depends on the codes before it. In runs of the schematic adder at tt with an ideal vcas, a code step takes 18 to 90 fC from vcas, and the bench's 140 uA replica needs about 5 ns to put it back. Repeating the codes over 32 windows of 2 periods on the extracted adder pumped vcas down from 0.79 to 0.59 V and the supply current from 854 to 124 uA, and code 7 shifted by 5.9 LSB from its first to its fourth visit.
      - breaks every phase row and swing
      - The adder steering is reworked so that the step charge no longer comes from vcas (R31), and a history run is added to the phase bench.
-     - On the extracted adder with an ideal vcas, a code step now draws at most 0.11 fC from vcas at any of the five corners, against 31 to 160 fC before (runs/adder-steering.md). The history run of the phase bench is not built yet. It runs through the 32 codes twice, and each code has to come back to within 0.02 LSB of its first phase and 1 % of its first supply current.
-     - open
+     - On the extracted adder with an ideal vcas, a code step now draws at most 0.11 fC from vcas at any of the five corners, against 31 to 160 fC before (runs/adder-steering.md). The history form of the phase bench sweeps the 32 codes twice in nominal order. On the schematic of the whole interpolator a code came back within 0.0101 LSB and 0.23 % of its first supply current at every corner (rows history and history_supply, runs/interpolator-schematic.md).
+     - closed on the schematic
    * - R22
      - Each output saw 54 fF of wiring, 1.8 times the 30 fF load of the specification, because the bottom plates of the decaps lay over the output tracks. In the extracted run at tt the corner pair at position 7 read -0.065 LSB, against +0.016 LSB on the schematic and +0.008 LSB with the output wiring capacitors taken out.
      - costs a quarter of the corner_pair limit, and swing
@@ -169,8 +169,8 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - On the extracted waveform at tt the FFT and zero-crossing phases stray up to 0.16 LSB from their mean, since the harmonics change with the code and the duty cycle shifts by up to 0.19 LSB. A 0.01 LSB agreement test would then always fail on the real waveform, and on ideal sines alone it would never catch the difference.
      - blocks the FFT check
      - On ideal sines the two methods must agree to 0.01 LSB and both read a 10 ps shift as 0.56 LSB. On the real waveform a difference over 0.3 LSB is flagged, and phase.duty_lsb is reported.
-     - The tests of the FFT check, with the fft_diff and duty figures printed by the phase bench. The FFT check belongs to the phase bench of the whole interpolator, not built yet.
-     - open
+     - tests/test_phase_deck.py runs the bench's measurement path on ideal sines: crossings, FFT and phasor model agree within 0.001 LSB, and a 10 ps delay reads 0.559 to 0.561 LSB in both methods. On the schematic of the whole interpolator fft_diff reads 0.14 to 0.20 LSB at four corners and 0.48 LSB at ss_hot, where code 16 has not settled (runs/interpolator-schematic.md). The post script then sets phase.fft_flag and names the code.
+     - closed on the schematic
    * - R27
      - The adder does not settle within one period even with ideal bias. With ideal vtail and vcas, a 2-period window read up to 0.055 LSB away from an 8-period window at tt (code 1) and 0.046 LSB at ss_cold. That leaves 0.004 LSB of the 0.05 LSB dwell criterion of R16 for the real bias. 0.5 ns after the 0 to 7 step, code 7 was still 0.54 LSB late at every corner, with a 2 ps step cap as with 15 ps.
      - breaks the history and dwell checks whatever the bias
@@ -187,8 +187,8 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - A falling edge mistaken for a rising one passes the 0.3 LSB flag of the FFT check. On ideal sines the falling crossing lags by exactly half a period at every code, so it disappears with the common offset. On the extracted adder at tt the swap raised fft_diff only from 0.166 to 0.199 LSB, while the common offset moved from -0.047 to -13.94 LSB.
      - the FFT check misses a swapped edge
      - The common offset of the two methods is checked to be within 1 LSB before it is taken out. A test runs a copy of the deck switched to falling edges, which must fail.
-     - That test, next to the 0.01 LSB and 10 ps cases of R26. It comes with the FFT check, not built yet.
-     - open
+     - tests/test_phase_deck.py applies tests/faults/phase_falling_edge.patch to a copy of the deck, and the post script stops on a common offset of -14 LSB. tests/test_phase_post.py puts the offset just either side of 1 LSB.
+     - closed
    * - R30
      - On the extracted adder the step charge is about three times what the schematic draws. With an ideal vcas a bit-0 step took 50 to 63 fC at ss_cold and the 4 to 3 step 214 fC, enough to pull 2.7 pF down by 79 mV. To keep vcas within 8 mV (1 % of supply current), even an ideal exponential follower would need 172 uA at ss_cold and 267 uA at ff_hot, on top of the 2.18 mA that the test deck of the fujphasesizer architecture, section Measured here, already drew at ff_hot.
      - breaks supply_current at ff_hot with a vcas driver
@@ -205,5 +205,23 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - At ff_hot the tail sat 7 mV above its saturation voltage in every steering variant, because the vcas replica put the tail drains near 0.2 V. The diode tail replica at V_DS = vtail made the slice tails carry 115 to 132 uA instead of 140 uA.
      - costs tail accuracy and headroom at ff_hot
      - The bench's tail replica is fed through a cascode at vcas, so that it sits at the slice tail's V_DS, and vcas comes from a 1.65/0.13 um diode at 140 uA. At full steer the tail keeps 70 to 99 mV above its saturation voltage (PSP vdss) at the five corners and the cascode 64 mV at ss_cold, and the slice tails carry 139.7 to 144.7 uA.
-     - benches/adder_op.sp at five corners, with the vcas range that the bias generator has to hold at each corner, in runs/adder-steering.md. The bias generator of the whole interpolator is not built yet.
-     - closed for the bench replicas
+     - benches/adder_op.sp at five corners, with the vcas range that the bias generator has to hold at each corner, in runs/adder-steering.md. The bias generator of the whole interpolator puts vcas inside that range at every corner. Its tail replica feeds iref through a cascode at vcas, which works in triode, so the replica tail keeps 6 to 19 mV more margin above its saturation voltage than a slice tail at four corners and 33 mV less at ff_hot, and the slice tails carry 134 to 141 uA (benches/interpolator_op.sp, runs/interpolator-schematic.md).
+     - closed on the schematic
+   * - R33
+     - One settling period is not enough after the largest steps of the CI order, for codes whose crossing falls early in the measured period. After a step of all seven slices or a selector that switches the active clock line, the error decays with a time constant near 100 ps, but a crossing at the start of the measured period comes only one period after the step. At ss_cold the CI form differs from a 20 ns dwell by up to 0.13 LSB (code 16), and at ss_hot code 16 is 0.83 LSB away from an 8-period window, which makes the CI form miss DNL (0.555 LSB) and corner_pair (0.957 LSB) there. Every code has settled one period later. The settling bench of the adder never saw this, because its quadrant-0 crossings fall late in the period.
+     - breaks dnl and corner_pair at ss_hot, and the dwell check of R16
+     - Not fixed yet. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources, which cuts the source swing that the switched pairs must discharge, and adder pair degeneration, which lets the selectors run faster, are the leads for the search.
+     - runs/settling.md, and the dnl and corner_pair rows at ss_hot.
+     - open
+   * - R34
+     - The overlap capacitance of the off clock pairs couples the unused clock into the adder outputs. With seven off pairs on the unused line, the two codes of a corner pair differed by 0.25 LSB on the schematic at tt even when fully settled, and by 0.33 LSB in the CI form.
+     - breaks corner_pair
+     - A neutraliser on the adder outputs: for each clock net one NMOS of seven pair widths, held off with its source on VDD like an off pair, with its drain on the opposite output. Settled corner pairs fell to 0.02 to 0.04 LSB, and the settled DNL at tt from 0.28 to 0.22 LSB with the first selector size.
+     - The corner_pair rows, 0.007 to 0.22 LSB at four corners on the schematic and 0.16 LSB over 30 samples (runs/interpolator-schematic.md).
+     - closed on the schematic
+   * - R35
+     - The CI form of the phase bench on the schematic takes 12.6 s of CPU and 3978 time points at ss_cold, and the extracted adder costs 5.57 times its schematic at the same time points. That projects the extracted whole block to about 70 s against its 70 s budget, with no margin.
+     - breaks the CI time limit once extracted
+     - The bench starts two periods after the operating point instead of six (no code moved by more than 0.01 LSB), and 1 Tohm shunts on every node let the operating point converge and cut the iterations by 23 %. The layout must add no more parasitics per device than the adder's.
+     - CI prints the CPU time and time points of the phase bench at ss_cold from the sign-off log. The extracted run comes with the layout.
+     - open

@@ -84,6 +84,16 @@ def ci_run(tmp_path, log=None, wave=None):
                      wave if wave is not None else case("ci_law40_wave.dat"))
 
 
+# Case files
+def test_cases_match_their_generator(tmp_path):
+    script = [sys.executable, str(CASES / "make_cases.py"), "--output-folder", str(tmp_path)]
+    done = subprocess.run(script, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for name in ("ci_law40.txt", "ci_law40_wave.dat", "history_law40.txt"):
+        print(f"phase post: comparing the generated {name} with the committed one")
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} differs from make_cases.py"
+
+
 # CI form
 def test_ideal_case_by_hand(tmp_path, monkeypatch, capsys):
     status, figures, error = post(ci_run(tmp_path), monkeypatch, capsys)

@@ -2,7 +2,7 @@
 
 fujphasesizer sizes current-mode-logic (CML) clock blocks on IHP SG13G2 at 1.2 V and carries them through layout and sign-off. Its block is a 5-bit CML phase interpolator. It takes the quadrature phases I, Ibar, Q and Qbar of a 2 GHz clock and returns one differential clock whose phase is set by a 5-bit code in 28 steps of 360/28 degrees. A CML divide-by-two makes I and Q from a 4 GHz master clock and is sized with it.
 
-The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing. Each slice keeps its cascode on at vcas and steers the current with a pair of NMOS switches whose gates swing rail to rail, and a small PMOS holds the source of the off pair near VDD, so that a code step settles within one period and draws almost no charge from vcas.
+The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing. Each slice keeps its cascode on at vcas and steers the current with a pair of NMOS switches whose gates swing rail to rail, and a small PMOS holds the source of the off pair near VDD, so that a code step settles within one period and draws almost no charge from vcas. A neutraliser on the adder outputs cancels the feedthrough of the unused clock through the off pairs. A bias generator fed by the 50 uA reference sets the tail, cascode and buffer biases, with a branch of its own for the buffer.
 
 ## What is built
 
