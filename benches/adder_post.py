@@ -56,12 +56,10 @@ def largest_difference(first_text, second_text, first_source, second_source):
     """The code whose phase differs most between two runs, and by how much in LSB."""
     first = code_measures(first_text, first_source)[0]
     second = code_measures(second_text, second_source)[0]
-    differences = []
     for code, (one, other) in enumerate(zip(first, second)):
         if one is None or other is None:
             raise MeasureError(f"code {code} has no crossing in {first_source if one is None else second_source}")
-        differences.append((abs(metrics.wrap180(one - other)) / metrics.LSB_DEG, code))
-    return max(differences)
+    return metrics.largest_phase_difference(first, second)
 
 
 def compare(first_folder, second_folder):

@@ -55,8 +55,7 @@ def settle_lsb(text, source):
     values = parse_measures(text)
     period = timing(values, source)["period_s"]
     short, long = (form_phases_deg(values, form, period, source) for form in FORMS)
-    differences = [(abs(metrics.wrap180(a - b)) / metrics.LSB_DEG, code) for code, (a, b) in enumerate(zip(short, long))]
-    return max(differences)
+    return metrics.largest_phase_difference(short, long)
 
 
 def read_current(path):

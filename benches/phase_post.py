@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 from fujphasesizer import metrics  # noqa: E402
-from fujphasesizer.codemap import CODE_COUNT, LSB_DEG, POSITION_INDICES  # noqa: E402
+from fujphasesizer.codemap import CI_ORDER, CODE_COUNT, HISTORY_ORDER  # noqa: E402
 from fujphasesizer.measures import MeasureError, optional, parse_measures, read_log, require  # noqa: E402
 
 WAVE_FILE = "phase_wave.dat"
@@ -21,11 +21,6 @@ FFT_OFFSET_LIMIT_LSB = 1.0
 
 # Accept a crossing printed just before its period starts, since the log prints seven digits
 PRINT_TOLERANCE = 1e-6
-
-# Code index of each window in the two forms
-CI_ORDER = tuple(range(CODE_COUNT))
-NOMINAL_ORDER = tuple(index for indices in POSITION_INDICES for index in indices)
-HISTORY_ORDER = NOMINAL_ORDER * 2
 
 
 @dataclass(frozen=True)

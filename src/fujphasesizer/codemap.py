@@ -46,6 +46,11 @@ POSITION_INDICES = tuple(
 )
 CORNER_PAIRS = tuple(POSITION_INDICES[position] for position in CORNER_POSITIONS)
 
+# Code orders of the phase bench
+CI_ORDER = tuple(range(CODE_COUNT))
+NOMINAL_ORDER = tuple(index for indices in POSITION_INDICES for index in indices)
+HISTORY_ORDER = NOMINAL_ORDER * 2
+
 
 def nominal_phase_deg(position):
     """Nominal lag of one position."""
