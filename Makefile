@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := designs/cml_interpolator.toml
 CONFIGS := signoff/cml_interpolator.toml signoff/cml_divider.toml
 
-.PHONY: all venv netlist layout size law phase-codes test signoff clean
+.PHONY: all venv netlist layout mixed size law phase-codes test signoff clean
 
 all: netlist layout
 
@@ -54,6 +54,16 @@ layout: build/gds/cml_adder.gds
 build/gds/cml_adder.gds: layout/cml_adder.py layout/draw.py $(SIZING) src/fujphasesizer/equations.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd sizing=$(SIZING) -rd output=$@ -r layout/cml_adder.py
+
+# Sign-off extraction of the adder, and the whole interpolator with it in place of the schematic adder
+build/extracted/cml_adder.spice: build/gds/cml_adder.gds build/netlist/cml_adder.spice
+	signoff extract signoff/cml_interpolator.toml cml_adder
+
+mixed: build/netlist/cml_interpolator_mixed.spice
+
+build/netlist/cml_interpolator_mixed.spice: generators/mixed_view.py build/netlist/cml_interpolator.spice build/extracted/cml_adder.spice $(VENV)/.ready
+	$(VENV)/bin/python generators/mixed_view.py --schematic build/netlist/cml_interpolator.spice \
+	  --extracted build/extracted/cml_adder.spice --cell cml_adder --output $@
 
 # Tests
 test: venv netlist

@@ -3,8 +3,10 @@
 * Defaults for a run by hand; the corner's parameters follow and win
 .param vdd=1.2 fin=2e9 vswing=0.3 tedge=80p cload=30f
 
-* Timing: settle, then per code one settling period and one measured period
-* A longer window (window=20n) dwells on each code and measures its last period.
+* Timing: settle, then per code two settling periods and one measured period
+* Give every code three periods, because a step that switches the selector carrying the active
+* clock, or swaps every slice, is still settling a period after it. Two periods read up to
+* 0.83 LSB off a 20 ns dwell at ss_hot. A longer window (window=20n) dwells on each code.
 * history=1 sweeps the 32 codes twice in nominal order, for the history figures.
 .param history=0
 .param period={1/fin}
@@ -12,7 +14,7 @@
 * more than 0.01 LSB against six. Give the history form 40 periods, because the bias nets take
 * about 4 ns to reach their clocked level and the first sweep would otherwise carry that drift.
 .param settle={history ? 40/fin : 2/fin}
-.param window={2/fin}
+.param window={3/fin}
 .param slew=30p
 .param maxstep=15p
 .param iref=50u
@@ -48,6 +50,20 @@ vqn q_n 0 pulse({vdd} {vdd-vswing} {1.25*period-tedge/2} {tedge} {tedge} {period
 .nodeset v(out_p)=0.67 v(out_n)=1.2
 .nodeset v(xdut.straight3)=1.2 v(xdut.cross3)=0 v(xdut.straight4)=1.2 v(xdut.cross4)=0
 
+* Start the slices of an extracted adder near their operating point, because from 0 V Newton
+* fails there. Start both pair sources at the level of the on pair, which converged at index 0
+* and index 7 at every corner, where 1.2 V on the held source did not. The names are the labels
+* of the adder layout. The schematic has no nets of these names, so ngspice warns and skips them
+* there, and converges without them. Keep the values plain numbers, because ngspice refuses a
+* substituted expression on a net that it skips.
+.nodeset v(xdut.xadder.xslice0_0_tail)=0.24 v(xdut.xadder.xslice0_0_cascode)=0.52 v(xdut.xadder.xslice0_0_source1)=0.6 v(xdut.xadder.xslice0_0_source2)=0.6
+.nodeset v(xdut.xadder.xslice1_0_tail)=0.24 v(xdut.xadder.xslice1_0_cascode)=0.52 v(xdut.xadder.xslice1_0_source1)=0.6 v(xdut.xadder.xslice1_0_source2)=0.6
+.nodeset v(xdut.xadder.xslice1_1_tail)=0.24 v(xdut.xadder.xslice1_1_cascode)=0.52 v(xdut.xadder.xslice1_1_source1)=0.6 v(xdut.xadder.xslice1_1_source2)=0.6
+.nodeset v(xdut.xadder.xslice2_0_tail)=0.24 v(xdut.xadder.xslice2_0_cascode)=0.52 v(xdut.xadder.xslice2_0_source1)=0.6 v(xdut.xadder.xslice2_0_source2)=0.6
+.nodeset v(xdut.xadder.xslice2_1_tail)=0.24 v(xdut.xadder.xslice2_1_cascode)=0.52 v(xdut.xadder.xslice2_1_source1)=0.6 v(xdut.xadder.xslice2_1_source2)=0.6
+.nodeset v(xdut.xadder.xslice2_2_tail)=0.24 v(xdut.xadder.xslice2_2_cascode)=0.52 v(xdut.xadder.xslice2_2_source1)=0.6 v(xdut.xadder.xslice2_2_source2)=0.6
+.nodeset v(xdut.xadder.xslice2_3_tail)=0.24 v(xdut.xadder.xslice2_3_cascode)=0.52 v(xdut.xadder.xslice2_3_source1)=0.6 v(xdut.xadder.xslice2_3_source2)=0.6
+
 * Device under test and its loads
 xdut i_p i_n q_p q_n sel0 sel1 sel2 sel3 sel4 iref out_p out_n vdd 0 cml_interpolator
 cop out_p 0 {cload}
@@ -60,25 +76,37 @@ let vref = v(i_p) - v(i_n)
 let vout = v(out_p) - v(out_n)
 let isupply = -i(vdd)
 
-* Measure the last period of each window
-* Take the first two output crossings after early, never the first after start: meas skips
-* a crossing between td and the next time point, which would lose a code whose crossing lies
-* within one step after start. The post script keeps the first crossing from start onward.
+* Measure each window
+* Search the last crossings from a quarter period before the measured period, and take the
+* latest one up to the end of the window in the post script, so that a crossing next to either
+* boundary of the period is kept. Search the settling crossings the same way up to the end of
+* the second period. meas skips a crossing between td and the next time point, so never start a
+* search on a boundary.
+let code = (v(sel0) + 2*v(sel1) + 4*v(sel2) + 8*v(sel3) + 16*v(sel4))/v(vdd)
 let k = 0
 while k < windows
-  let start = settle + (k+1)*window - period
+  let begin = settle + k*window
+  let middle = begin + window/2
+  let start = begin + window - period
   let stop = start + period
-  let early = start - period/4
+  let search = start - period/4
+  let early = begin + 3*period/4
+  set name = code_$&k
+  meas tran $name find code at=$&middle
   set name = tref_$&k
-  meas tran $name when vref=0 rise=1 td=$&early
+  meas tran $name when vref=0 rise=1 td=$&search
   set name = tout_$&k
-  meas tran $name when vout=0 rise=1 td=$&early
+  meas tran $name when vout=0 rise=1 td=$&search
   set name = tout2_$&k
-  meas tran $name when vout=0 rise=2 td=$&early
+  meas tran $name when vout=0 rise=2 td=$&search
   set name = tfall_$&k
-  meas tran $name when vout=0 fall=1 td=$&early
+  meas tran $name when vout=0 fall=1 td=$&search
   set name = tfall2_$&k
-  meas tran $name when vout=0 fall=2 td=$&early
+  meas tran $name when vout=0 fall=2 td=$&search
+  set name = tearly_$&k
+  meas tran $name when vout=0 rise=1 td=$&early
+  set name = tearly2_$&k
+  meas tran $name when vout=0 rise=2 td=$&early
   set name = maxp_$&k
   meas tran $name max v(out_p) from=$&start to=$&stop
   set name = minp_$&k

@@ -19,8 +19,11 @@ WAVE_COLUMNS = ("time", "vout", "vref")
 FFT_DIFF_LIMIT_LSB = 0.3
 FFT_OFFSET_LIMIT_LSB = 1.0
 
-# Accept a crossing printed just before its period starts, since the log prints seven digits
+# Accept a crossing printed just outside its span, since the log prints seven digits
 PRINT_TOLERANCE = 1e-6
+
+# Read a code index from the select levels, which sit within microvolts of the rails
+CODE_TOLERANCE = 0.01
 
 
 @dataclass(frozen=True)
@@ -33,13 +36,21 @@ class Timing:
     history: int
     windows: int
 
+    def begin(self, window):
+        """Time of the code step that opens a window."""
+        return self.settle + window * self.window
+
+    def end(self, window):
+        """End of a window."""
+        return self.begin(window) + self.window
+
     def start(self, window):
         """Start of the measured period, the last of the window."""
-        return self.settle + (window + 1) * self.window - self.period
+        return self.end(window) - self.period
 
-    def order(self):
-        """Code index of each window."""
-        return HISTORY_ORDER if self.history else CI_ORDER
+    def settling(self):
+        """True when the windows are long enough for a settling figure."""
+        return self.window > 2 * self.period * (1 + PRINT_TOLERANCE)
 
 
 @dataclass(frozen=True)
@@ -50,6 +61,7 @@ class Window:
     start: float
     reference: float
     rise: float
+    early: float
     fall: float
     swing_p_mv: float
     swing_n_mv: float
@@ -82,44 +94,79 @@ def read_timing(values, source):
     return Timing(period, window, settle, int(history), int(windows))
 
 
-def first_crossing(values, names, start, period, source):
-    """The first of several crossings that lies in the measured period, or None."""
-    tolerance = PRINT_TOLERANCE * (abs(start) + period)
+def latest_crossing(values, names, earliest, latest, period, source):
+    """The latest of several crossings from earliest up to latest, or None."""
+    tolerance = PRINT_TOLERANCE * (abs(latest) + period)
+    found = None
     for name in names:
         time = optional(values, name, source)
-        if time is not None and start - tolerance <= time < start + period - tolerance:
-            return time
-    return None
+        if time is not None and earliest - tolerance <= time <= latest + tolerance:
+            found = time if found is None else max(found, time)
+    return found
+
+
+def code_index(values, window, source):
+    """Code index that the select lines hold in a window."""
+    level = require(values, f"code_{window}", source)
+    index = round(level)
+    if abs(level - index) > CODE_TOLERANCE or not 0 <= index < CODE_COUNT:
+        raise MeasureError(f"{source}: code_{window} = {level:g} is no code index")
+    return int(index)
+
+
+def check_order(timing, indices, source):
+    """Require every code index once, or twice in the history form."""
+    visits = 2 if timing.history else 1
+    for index in range(CODE_COUNT):
+        count = indices.count(index)
+        if count != visits:
+            raise MeasureError(f"{source}: code {index} is held in {count} windows, expected {visits}")
 
 
 def read_windows(text, source):
-    """Timing and per-window measures of one run."""
+    """Timing and per-window measures of one run, in window order."""
     values = parse_measures(text)
     timing = read_timing(values, source)
     windows = []
-    for window, index in enumerate(timing.order()):
-        start = timing.start(window)
+    for window in range(timing.windows):
+        start, end = timing.start(window), timing.end(window)
+        search = start - timing.period / 4
+        index = code_index(values, window, source)
 
         # Check that the reference crossed near the start of the period
         reference = require(values, f"tref_{window}", source)
-        if not start - timing.period / 4 <= reference < start + 3 * timing.period / 4:
+        if not search <= reference < search + timing.period:
             raise MeasureError(f"{source}: tref_{window} = {reference:g} is not within a period of {start:g}")
 
-        # Keep the first output crossings from the start of the period
-        rise = first_crossing(values, (f"tout_{window}", f"tout2_{window}"), start, timing.period, source)
-        fall = first_crossing(values, (f"tfall_{window}", f"tfall2_{window}"), start, timing.period, source)
+        # Keep the latest output crossings up to the end of the window
+        rise = latest_crossing(values, (f"tout_{window}", f"tout2_{window}"), search, end, timing.period, source)
+        fall = latest_crossing(values, (f"tfall_{window}", f"tfall2_{window}"), search, end, timing.period, source)
+
+        # Keep the latest crossing of the second period, for the settling figure
+        second = timing.begin(window) + 2 * timing.period
+        early = latest_crossing(values, (f"tearly_{window}", f"tearly2_{window}"), second - 1.25 * timing.period,
+                                second, timing.period, source)
 
         # Read swings and current
         swing_p = 1000.0 * (require(values, f"maxp_{window}", source) - require(values, f"minp_{window}", source))
         swing_n = 1000.0 * (require(values, f"maxn_{window}", source) - require(values, f"minn_{window}", source))
         supply = 1000.0 * require(values, f"supply_{window}", source)
-        windows.append(Window(index, start, reference, rise, fall, swing_p, swing_n, supply))
+        windows.append(Window(index, start, reference, rise, early, fall, swing_p, swing_n, supply))
+    check_order(timing, [window.index for window in windows], source)
     return timing, windows
 
 
 def crossing_phases(timing, windows):
-    """Zero-crossing phase of every window."""
+    """Zero-crossing phase of every window, in window order."""
     return [metrics.crossing_phase_deg(window.reference, window.rise, timing.period) for window in windows]
+
+
+def by_index(windows, values):
+    """Per-window values of a run with each code once, listed by code index."""
+    listed = [None] * CODE_COUNT
+    for window, value in zip(windows, values):
+        listed[window.index] = value
+    return listed
 
 
 # Waveforms
@@ -179,18 +226,27 @@ def fft_phases(path, timing, windows, crossing_deg):
 # Figures
 def ci_figures(timing, windows, wave_path):
     """Figures of the CI or long form, by code index."""
-    crossing_deg = crossing_phases(timing, windows)
-    swing_p = [window.swing_p_mv for window in windows]
-    swing_n = [window.swing_n_mv for window in windows]
-    supply = [window.supply_ma for window in windows]
+    window_deg = crossing_phases(timing, windows)
+    crossing_deg = by_index(windows, window_deg)
+    swing_p = by_index(windows, [window.swing_p_mv for window in windows])
+    swing_n = by_index(windows, [window.swing_n_mv for window in windows])
+    supply = by_index(windows, [window.supply_ma for window in windows])
     result = metrics.phase_figures(crossing_deg, swing_p, swing_n, supply).as_dict("phase")
 
     # Duty cycle of every code
     errors = [metrics.duty_error_lsb(window.rise, window.fall, timing.period) for window in windows]
     result["phase.duty_lsb"] = metrics.duty_lsb(errors)
 
+    # Settling, the second period of each window against its last
+    if timing.settling():
+        early_deg = by_index(windows, [metrics.crossing_phase_deg(window.reference, window.early, timing.period)
+                                       for window in windows])
+        settle, settle_index = metrics.largest_phase_difference(early_deg, crossing_deg)
+        result["phase.settle_lsb"] = settle
+        result["phase.settle_code"] = int(settle_index)
+
     # FFT phases and their INL
-    fft_deg = fft_phases(wave_path, timing, windows, crossing_deg)
+    fft_deg = by_index(windows, fft_phases(wave_path, timing, windows, window_deg))
     result["phase.fft_inl_lsb"] = metrics.phase_figures(fft_deg, swing_p, swing_n, supply).inl_lsb
 
     # Hold the common offset, then the difference left once it is removed
@@ -228,8 +284,10 @@ def history_figures(timing, windows, source):
     # Sort both visits by code index
     visits = [[None] * CODE_COUNT for _ in range(2)]
     supplies = [[0.0] * CODE_COUNT for _ in range(2)]
-    for number, (window, phase) in enumerate(zip(windows, crossing_deg)):
-        visit = number // CODE_COUNT
+    seen = set()
+    for window, phase in zip(windows, crossing_deg):
+        visit = int(window.index in seen)
+        seen.add(window.index)
         visits[visit][window.index] = phase
         supplies[visit][window.index] = window.supply_ma
     try:
@@ -255,16 +313,16 @@ def code_phases(folder):
     timing, windows = read_windows(read_log(log), str(log))
     if timing.history:
         raise MeasureError(f"{log}: a history run has two phases per code, so it cannot be compared")
-    return crossing_phases(timing, windows)
+    return by_index(windows, crossing_phases(timing, windows))
 
 
-def largest_difference(first_folder, second_folder):
-    """Largest phase difference of a code between two runs, in LSB, and its index."""
+def compare(first_folder, second_folder):
+    """Largest phase difference of a code between two runs, raw and after their common offset."""
     first, second = code_phases(first_folder), code_phases(second_folder)
     for index, (one, other) in enumerate(zip(first, second)):
         if one is None or other is None:
             raise MeasureError(f"code {index} has no crossing in {first_folder if one is None else second_folder}")
-    return metrics.largest_phase_difference(first, second)
+    return metrics.largest_phase_difference(first, second), metrics.method_agreement(first, second)
 
 
 def main():
@@ -274,8 +332,10 @@ def main():
         if arguments[:1] == ["--compare"]:
             if len(arguments) != 3:
                 raise MeasureError("--compare takes two run folders")
-            difference, index = largest_difference(arguments[1], arguments[2])
+            (difference, index), agreement = compare(arguments[1], arguments[2])
             print(f"largest code difference = {difference:.4f} LSB at code {index}")
+            print(f"common offset = {agreement.offset_lsb:.4f} LSB")
+            print(f"largest difference after the offset = {agreement.diff_lsb:.4f} LSB at code {agreement.diff_index}")
             return 0
 
         folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))

@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator. R36 to R40 come from a review of the whole-interpolator schematic, with runs of the CI form against a 20 ns dwell, a circuit review and runs of the block with the extracted adder in place of its schematic (the mixed view). R41 to R44 come from a review of the changed plan that followed, worked through by reading and arithmetic, and R45 and R46 from a cost study on the mixed view.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - A 0.38 V full-steer adder swing cannot meet swing and DNL together. Edges slow enough for DNL under 0.5 LSB leave 151 to 243 mV at ff with bcs (model).
      - breaks swing or dnl
      - A limiting output buffer of two stages follows the adder, and the sizer uses the pair transfer curve and an edge model.
-     - Adder sweep of the selector stand-in at five corners in runs/adder.md. With the passive selectors and the two-stage buffer of the whole interpolator, the schematic phase bench reads 487 to 558 mVpp and a DNL of 0.32 to 0.55 LSB at the five corners (runs/interpolator-schematic.md). The DNL misses only at ss_hot, from settling (R33).
+     - Adder sweep of the selector stand-in at five corners in runs/adder.md. With the passive selectors and the two-stage buffer of the whole interpolator, the schematic phase bench read 487 to 558 mVpp and a DNL of 0.32 to 0.55 LSB at the five corners (runs/interpolator-schematic.md), where the DNL missed only at ss_hot, from settling (R33). With three periods a code it reads 0.26 to 0.43 LSB, and 0.44 LSB at worst over 30 samples (runs/settling.md).
      - open
    * - R3
      - The mismatch estimate left out the pair factor and the worst-of-30 rule, so mc_dnl fails near the arctan law with 4/0.13 um pairs.
@@ -210,9 +210,9 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R33
      - One settling period is not enough after the largest steps of the CI order, for codes whose crossing falls early in the measured period. After a step of all seven slices or a selector that switches the active clock line, the error decays with a time constant near 100 ps, but a crossing at the start of the measured period comes only one period after the step. At ss_cold the CI form differs from a 20 ns dwell by up to 0.13 LSB (code 16), and at ss_hot code 16 is 0.83 LSB away from an 8-period window, which makes the CI form miss DNL (0.555 LSB) and corner_pair (0.957 LSB) there. Every code has settled one period later. The settling bench of the adder never saw this, because its quadrant-0 crossings fall late in the period.
      - breaks dnl and corner_pair at ss_hot, and the dwell check of R16
-     - Not fixed yet. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources, which cuts the source swing that the switched pairs must discharge, and adder pair degeneration, which lets the selectors run faster, are the leads for the search.
-     - runs/settling.md, and the dnl and corner_pair rows at ss_hot.
-     - open
+     - The phase bench now gives each code three periods (R36), so the rows measure settled phase and pass at ss_hot. The design itself still needs more than one period, and on the mixed view code 28 is 2.4 to 3.0 LSB away one period after the 3 to 4 step. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources and adder pair degeneration are the leads.
+     - runs/settling.md, phase.settle_lsb at each corner, and the work item on select drivers and headroom, which asks for one-period settling.
+     - closed for the bench, open for the design
    * - R34
      - The overlap capacitance of the off clock pairs couples the unused clock into the adder outputs. With seven off pairs on the unused line, the two codes of a corner pair differed by 0.25 LSB on the schematic at tt even when fully settled, and by 0.33 LSB in the CI form.
      - breaks corner_pair
@@ -223,5 +223,71 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - The CI form of the phase bench on the schematic takes 12.6 s of CPU and 3978 time points at ss_cold, and the extracted adder costs 5.57 times its schematic at the same time points. That projects the extracted whole block to about 70 s against its 70 s budget, with no margin.
      - breaks the CI time limit once extracted
      - The bench starts two periods after the operating point instead of six (no code moved by more than 0.01 LSB), and 1 Tohm shunts on every node let the operating point converge and cut the iterations by 23 %. The layout must add no more parasitics per device than the adder's.
-     - CI prints the CPU time and time points of the phase bench at ss_cold from the sign-off log. The extracted run comes with the layout.
+     - CI prints the CPU time and time points of the phase bench at ss_cold from the sign-off log. The mixed view and the projection for the extracted block are in runs/bench-cost.md, and R38, R41 and R46 carry the work.
+     - open
+   * - R36
+     - The CI form of the phase bench did not measure settled phase. With one settling period, index order missed a 20 ns dwell by 0.092 to 0.830 LSB at the five corners (code 16 at ss_hot), and nominal order still by 0.071 to 0.144 LSB. Three periods agreed within 0.0072 LSB.
+     - false dnl and corner_pair failures at ss_hot, and misreadings of up to 0.13 LSB elsewhere
+     - Each code gets a window of three periods and the last one is measured. The bench also prints the one-period error, phase.settle_lsb, for the datasheet. Shorter windows wait for a design that settles a step within one period.
+     - runs/settling.md: within 0.0073 LSB of the dwell at the five corners, at VDD 1.14 V and with iref at 45 and 55 uA on the schematic, and within 0.044 LSB at ss_cold and ss_hot on the mixed view, where code 28 leaves little margin. The dnl and corner_pair rows now pass on the schematic at every corner and over 30 samples.
+     - closed on the schematic and the mixed view
+   * - R37
+     - A code whose crossing fell just outside its measured period was scored missing, which read 14 LSB of DNL (index 28 on the mixed view, and on the schematic at VDD 1.14 V and with iref at 45 uA). Figures and the dwell comparison took the window order for the code order.
+     - false failures of every phase row
+     - The deck prints the first two crossings from a quarter period before the measured period, and the post script keeps the latest one up to the end of the window. A code is missing only without a crossing there. Each window prints the code index of its select lines, and every figure and comparison is taken by that index.
+     - tests/test_phase_post.py: crossings 1 ps either side of each period boundary, a code without a crossing, the codes in reverse order with the same figures, and a comparison of runs in two orders.
+     - closed
+   * - R38
+     - The extracted block does not fit the CI budget. With the adder alone extracted, the matrix grew from 602 to 2,075 equations and from 3,432 to 56,045 non-zeros, and Newton failed at the operating point at every corner, so gmin stepping, source stepping or the transient operating point took 469 to 4,341 iterations.
+     - breaks the 60-minute CI limit
+     - The 28 slice nets of the adder carry labels, and the phase bench sets nodesets on them, so Newton converges in 14 to 34 iterations at every corner in both forms. The transient settings were measured against a tight reference, and the cost record gives the projection for the fully extracted block and the remaining levers.
+     - runs/bench-cost.md, and the phase bench cost that .ci/run prints from the sign-off log.
+     - open until the block is laid out
+   * - R39
+     - The select drivers make before they break. A rising sel3 turns the new selector path on 141 to 162 ps before the old one turns off, which shorts I to Ibar. Behind 750 ohm the CI form at tt read DNL 0.698 and corner pair 0.428 LSB.
+     - breaks dnl and corner_pair with a real driver
+     - Break-before-make select drivers, checked at the five corners with the inputs behind the divider's output resistance.
+     - the work item on select drivers and headroom
+     - open
+   * - R40
+     - The adder cascode has no headroom hot or at low supply: 27 mV above vdss at ss_hot, 6.4 mV with iref at 55 uA and -20.5 mV at VDD 1.14 V. With iref at 55 uA the supply at ff_hot is 2.463 mA.
+     - costs tail accuracy at a crossing, and supply margin
+     - Tail and cascode at least 60 mV above vdss at the five corners, and every stack device in saturation at VDD 1.14 V and with iref within 10 %.
+     - the work item on select drivers and headroom, with interpolator_op at those conditions
+     - open
+   * - R41
+     - The CI count left out the adder settling bench, the adder bench and the true cost of a history run, so the interpolator's sign-off came to about 47 minutes on 2 cores against 40.
+     - breaks the 60-minute CI limit
+     - Every run is counted, which leaves 57 s of CPU for a settled phase run on the fully extracted block at ss_cold. The adder settling bench now uses 4-period long windows, which agree with 8 periods within 0.002 LSB at every corner, for 36 % fewer time points.
+     - runs/bench-cost.md, and a .ci/run pinned to 2 cores after the layout and after the faults.
+     - open until the block is laid out
+   * - R42
+     - A divider that just meets its 5.7 degree quadrature row adds about 0.13 LSB to the mid-code step, which takes the integration bench past 0.5 LSB of DNL at ff_cold.
+     - breaks dnl in the integration bench
+     - The divider is designed to 3 degrees, derived from the interpolator's worst settled DNL, and the integration bench runs at ff_cold first.
+     - the divider work item
+     - open
+   * - R43
+     - The equations have no corner, temperature or supply, so they give one headroom margin where the block has 64.9 mV at ss_cold and 27.1 mV at ss_hot, and cannot refuse a sizing that leaves a device out of saturation at a corner.
+     - the search cannot refuse points before simulating them
+     - Device tables at the five corners come before the search, and each predicted margin is compared with interpolator_op.
+     - the equations work item
+     - open
+   * - R44
+     - The search can grow the selectors and pairs, which loads the divider's output, while its trials use ideal sources.
+     - breaks the integration rows after a search
+     - The trials carry the divider's output network, the input pin capacitance is bounded, and the searched sizing passes the integration bench at five corners.
+     - the search work item
+     - open
+   * - R45
+     - Judged on raw phase, a 15 ps cap on the internal step missed a tight reference by 0.054 LSB on the mixed view, half of it a delay common to every code. Every phase row is relative, so the common delay does not count.
+     - forces a needless 1.5 times the cost, or hides a real error
+     - Bench settings are judged per code after the common offset is removed, within 0.02 LSB of a reference with a 2 ps cap and reltol 1e-4. `phase_post.py --compare` prints both.
+     - runs/bench-cost.md, transient settings.
+     - closed
+   * - R46
+     - The extracted cost sits in the operating point, the supply meshes and the devices. The supply meshes hold about half of the non-zeros and coupling capacitors a third, and a MOS costs about 6 us an iteration.
+     - breaks the 60-minute CI limit on 2 cores
+     - In order: labels and a Newton operating point (done), the settled form at a 15 ps cap, a design that settles within one period, a layout with fewer supply pieces and shielded signal tracks, the spec faults measured for their corners, and the shorter adder settling bench (done).
+     - runs/bench-cost.md after each step.
      - open

@@ -239,9 +239,25 @@ def to_track(cell, bottom, x, y, track, net=None, current_ma=None):
     via(cell, "Metal2", "Metal3", x, track, bottom_pad=False, top_pad=False, net=net, current_ma=current_ma)
 
 
-def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
+def slice_names():
+    """Schematic instance name of each column from the left, None for a dummy.
+
+    Units of a bit count from the left, so xslice2_0 is the leftmost column of bit 2.
+    """
+    names, counts = [], {}
+    for bit in COLUMNS:
+        if bit is None:
+            names.append(None)
+            continue
+        unit = counts.get(bit, 0)
+        counts[bit] = unit + 1
+        names.append(f"xslice{bit}_{unit}")
+    return names
+
+
+def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False, instance=None):
     """Draw one unit slice, or a dummy column when bit is None, and return its devices, clock pair
-    centroids and output drops."""
+    centroids and output drops. Label the inner nets of a slice with the name of its schematic instance."""
     tail, cascode, switch, hold, pair = (adder[name] for name in ("tail", "cascode", "switch", "hold", "pair"))
     dummy = bit is None
     unit = unit_ma(adder)
@@ -319,6 +335,19 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False):
         middle = snap((mhold.source[0] + mhold.source[2]) / 2)
         rect(cell, "Metal1", middle - 0.13, mhold.source[1], middle + 0.13, rows["hold_ring_top"] - draw.TAP_WIDTH)
 
+    # Label the tail, cascode and pair source nets with the flat names of the schematic instance
+    # The six slices of bits 1 and 2 are parallel, so the extraction names their nets by position
+    # unless they carry labels. Put each label on a via where Magic's resistor network of the
+    # unlabelled net already has a node, so that the network keeps its size.
+    centre = x0 + geometry["centre"]
+    draw.label(cell, "Metal2", f"{instance}_tail", centre - WIRE / 2, mtail.drain[1], centre + WIRE / 2, mtail.drain[3])
+    y = centre_y(switches[0].source)
+    draw.label(cell, "Metal2", f"{instance}_cascode", left - WIRE / 2, y - WIRE / 2, left + WIRE / 2, y + WIRE / 2)
+    for side, x in zip(sides, risers):
+        y = centre_y(fingers[0].source)
+        draw.label(cell, "Metal1", f"{instance}_source{side}", x - WIRE / 2, y - draw.STRAP_METAL / 2, x + WIRE / 2,
+                   y + draw.STRAP_METAL / 2)
+
     # Join the out_p drains on one high bus and each run of out_n drains on a low one
     # Draw the drops at the column edges from both sides, so that neighbouring columns share them.
     nets = ["out_n" if polarity == "p" else "out_p" for _, polarity, _ in order]
@@ -376,9 +405,9 @@ def draw_core(cell, x0, y0, adder):
     # Count each slice as one tap of its unit current at the mean of its output drops.
     draw.p_ring(cell, *outline)
     columns, offsets, taps = [], [], {"out_p": [], "out_n": []}
-    for index, bit in enumerate(COLUMNS):
+    for index, (bit, instance) in enumerate(zip(COLUMNS, slice_names())):
         devices, centroids, drops = draw_column(cell, left + index * geometry["pitch"], rows, adder, geometry, bit,
-                                                tracks, mirrored=index > len(COLUMNS) // 2)
+                                                tracks, mirrored=index > len(COLUMNS) // 2, instance=instance)
         columns.append(devices)
         if centroids:
             offsets += [abs(centroids[f"clk{side}_p"] - centroids[f"clk{side}_n"]) for side in (1, 2)]

@@ -6,11 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import cml_adder  # noqa: E402
+import draw as helpers  # noqa: E402
 
 SIZING = ROOT / "designs" / "cml_interpolator.toml"
 KLAYOUT = shutil.which("klayout")
@@ -41,6 +43,42 @@ def test_committed_sizing_draws_pairs_on_one_centroid(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert "clock pair centroids 0.000 um apart at most" in done.stdout
     assert (tmp_path / "cml_adder.gds").stat().st_size > 0
+
+
+def test_slice_nets_carry_their_flat_names(tmp_path):
+    # A pin shape outside its metal would add metal in Magic, so each must lie on drawn metal
+    print("layout: labels of the 28 slice nets")
+    output = tmp_path / "cml_adder.gds"
+    done = draw(SIZING, output)
+    assert done.returncode == 0, done.stdout + done.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    top = layout.top_cell()
+    wanted = {f"xslice{bit}_{unit}_{net}" for bit in range(3) for unit in range(2**bit)
+              for net in ("tail", "cascode", "source1", "source2")}
+
+    # Collect the slice labels of every metal, with their places
+    found = {}
+    for metal in ("Metal1", "Metal2"):
+        number, _ = helpers.LAYERS[metal]
+        texts = top.shapes(layout.layer(number, helpers.TEXT_DATATYPE))
+        pins = db.Region(top.shapes(layout.layer(number, helpers.PIN_DATATYPE)))
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        for text in texts.each():
+            if not text.text_string.startswith("xslice"):
+                continue
+            assert text.text_string not in found, f"{text.text_string} is drawn twice"
+            point = text.text_pos
+            pin = pins.interacting(db.Region(db.Box(point, point).enlarged(1)))
+            assert pin.count() == 1, f"{text.text_string} has no pin shape of its own on {metal}"
+            assert (pin - drawn).is_empty(), f"the pin of {text.text_string} reaches beyond {metal}"
+            found[text.text_string] = point.x
+    assert set(found) == wanted
+
+    # Check that the units of each bit run from the left
+    for bit in range(3):
+        places = [found[f"xslice{bit}_{unit}_tail"] for unit in range(2**bit)]
+        assert places == sorted(places)
 
 
 def test_wire_too_narrow_for_its_current_stops_the_script(tmp_path):

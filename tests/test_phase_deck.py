@@ -99,13 +99,14 @@ def test_ideal_sines_print_the_law_figures(runs):
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert list(figures) == ["dnl_lsb", "inl_lsb", "corner_pair_lsb", "swing_mvpp", "supply_ma", "missing_codes",
-                             "duty_lsb", "fft_inl_lsb", "fft_diff_lsb", "fft_offset_lsb",
-                             "fft_flag", "fft_diff_code"]
+                             "duty_lsb", "settle_lsb", "settle_code", "fft_inl_lsb", "fft_diff_lsb",
+                             "fft_offset_lsb", "fft_flag", "fft_diff_code"]
     assert float(figures["dnl_lsb"]) == pytest.approx(0.265, abs=0.005)
     assert float(figures["inl_lsb"]) == pytest.approx(0.304, abs=0.005)
     assert float(figures["fft_inl_lsb"]) == pytest.approx(0.304, abs=0.005)
     assert float(figures["corner_pair_lsb"]) < 0.01
     assert float(figures["duty_lsb"]) < 0.01
+    assert float(figures["settle_lsb"]) < 0.01
     assert figures["missing_codes"] == "0"
 
     # Check swing and current by hand: 0.4 V times 5/7 at codes 3 and 4, 2 mA and the reference

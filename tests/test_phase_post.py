@@ -15,6 +15,8 @@ from fujphasesizer.measures import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "phase"))
+import make_cases  # noqa: E402
 import phase_post  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "phase"
@@ -89,7 +91,8 @@ def test_cases_match_their_generator(tmp_path):
     script = [sys.executable, str(CASES / "make_cases.py"), "--output-folder", str(tmp_path)]
     done = subprocess.run(script, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    for name in ("ci_law40.txt", "ci_law40_wave.dat", "history_law40.txt"):
+    for name in ("ci_law40.txt", "ci_law40_wave.dat", "reversed_law40.txt", "reversed_law40_wave.dat",
+                 "history_law40.txt"):
         print(f"phase post: comparing the generated {name} with the committed one")
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} differs from make_cases.py"
 
@@ -100,7 +103,7 @@ def test_ideal_case_by_hand(tmp_path, monkeypatch, capsys):
     print(f"phase post: ideal case prints {figures}")
     assert status == 0, error
     assert list(figures) == ["dnl_lsb", "inl_lsb", "corner_pair_lsb", "swing_mvpp", "supply_ma", "missing_codes",
-                             "duty_lsb", "fft_inl_lsb", "fft_diff_lsb", "fft_offset_lsb",
+                             "duty_lsb", "settle_lsb", "settle_code", "fft_inl_lsb", "fft_diff_lsb", "fft_offset_lsb",
                              "fft_flag", "fft_diff_code"]
     assert round(float(figures["dnl_lsb"]), 3) == 0.265
     assert round(float(figures["inl_lsb"]), 3) == 0.304
@@ -110,23 +113,61 @@ def test_ideal_case_by_hand(tmp_path, monkeypatch, capsys):
     assert float(figures["supply_ma"]) == pytest.approx(2.1)
     assert figures["missing_codes"] == "0"
     assert float(figures["duty_lsb"]) < 1e-6
+    assert float(figures["settle_lsb"]) < 1e-6
     assert float(figures["fft_diff_lsb"]) < 1e-6
     assert abs(float(figures["fft_offset_lsb"])) < 1e-6
 
 
-def test_first_crossing_from_the_period_start():
+def test_other_code_order_gives_the_same_figures(tmp_path, monkeypatch, capsys):
+    # Hold the codes in reverse index order, each with its own phase, swing and current
+    _, plain, _ = post(ci_run(tmp_path), monkeypatch, capsys)
+    reversed_run = write_run(tmp_path / "reversed", case("reversed_law40.txt"), case("reversed_law40_wave.dat"))
+    status, figures, error = post(reversed_run, monkeypatch, capsys)
+    print(f"phase post: reverse order prints {figures}")
+    assert status == 0, error
+
+    # Compare the values to the print precision of the cases, leaving out the codes of figures near zero
+    assert list(figures) == list(plain)
+    for name, value in figures.items():
+        if not name.endswith("_code"):
+            assert float(value) == pytest.approx(float(plain[name]), abs=1e-6), name
+
+
+@pytest.mark.parametrize("boundary", ["start", "end"])
+@pytest.mark.parametrize("offset_ps", [-1.0, 1.0])
+def test_crossing_next_to_a_period_boundary(boundary, offset_ps, tmp_path, monkeypatch, capsys):
+    # Put the rising crossings of code 17 on a period at 1 ps from a boundary of its measured period
+    log = case("ci_law40.txt")
+    window = phase_post.read_windows(log, "case")[1][17]
+    crossing = window.start + (PERIOD if boundary == "end" else 0.0) + offset_ps * 1e-12
+    first = crossing - PERIOD * math.floor((crossing - (window.start - PERIOD / 4)) / PERIOD)
+    log = replaced(replaced(log, "tout_17", f"{first!r}"), "tout2_17", f"{first + PERIOD!r}")
+
+    # Expect the code kept, in its measured period, at the lag of the crossing
+    kept = phase_post.read_windows(log, "case")[1][17]
+    assert window.start - 1e-15 <= kept.rise <= window.start + PERIOD + 1e-15
+    lag = metrics.crossing_phase_deg(kept.reference, kept.rise, PERIOD)
+    assert lag == pytest.approx((offset_ps * 1e-12 / PERIOD * 360.0) % 360.0, abs=1e-6)
+    status, figures, error = post(ci_run(tmp_path, log), monkeypatch, capsys)
+    print(f"phase post: code 17 at {offset_ps:+g} ps from the {boundary} prints missing_codes = "
+          f"{figures.get('missing_codes')}")
+    assert status == 0, error
+    assert figures["missing_codes"] == "0"
+
+
+def test_latest_crossing_of_the_window():
     # Code 17 rises before its period starts, so its measured crossing is the second one
     log = case("ci_law40.txt")
     timing, windows = phase_post.read_windows(log, "case")
     assert value_of(log, "tout_17") < windows[17].start
     assert windows[17].rise == value_of(log, "tout2_17")
 
-    # Put a crossing on the start, printed just before it, and one a period after it
-    start = windows[17].start
-    edited = replaced(replaced(log, "tout_17", f"{start * (1 - 1e-7)!r}"), "tout2_17", f"{start + PERIOD!r}")
-    assert phase_post.read_windows(edited, "case")[1][17].rise == start * (1 - 1e-7)
-    edited = replaced(replaced(log, "tout_17", f"{start - 0.01 * PERIOD!r}"), "tout2_17", f"{start + 0.99 * PERIOD!r}")
-    assert phase_post.read_windows(edited, "case")[1][17].rise == start + 0.99 * PERIOD
+    # Put the second crossing just past the end, printed to seven digits, and then further out
+    end = timing.end(17)
+    edited = replaced(replaced(log, "tout_17", f"{end - PERIOD!r}"), "tout2_17", f"{end * (1 + 1e-7)!r}")
+    assert phase_post.read_windows(edited, "case")[1][17].rise == end * (1 + 1e-7)
+    edited = replaced(replaced(log, "tout_17", f"{end - 0.99 * PERIOD!r}"), "tout2_17", f"{end + 0.01 * PERIOD!r}")
+    assert phase_post.read_windows(edited, "case")[1][17].rise == end - 0.99 * PERIOD
 
 
 @pytest.mark.parametrize("early, late", [(9, 20), (20, 9)])
@@ -156,12 +197,13 @@ def test_lost_crossing_reads_14_lsb(tmp_path, monkeypatch, capsys):
     assert figures["missing_codes"] == "1"
     assert float(figures["dnl_lsb"]) > 13.0
     assert float(figures["duty_lsb"]) == 14.0
+    assert float(figures["settle_lsb"]) == 14.0
     assert float(figures["fft_inl_lsb"]) > 12.0
     assert float(figures["fft_diff_lsb"]) < 1e-6
 
 
-def test_crossing_after_the_period_is_lost(tmp_path, monkeypatch, capsys):
-    # Put both rising crossings of code 11 past its measured period
+def test_crossing_after_the_window_is_lost(tmp_path, monkeypatch, capsys):
+    # Put both rising crossings of code 11 past the end of its window
     log = case("ci_law40.txt")
     start = phase_post.read_windows(log, "case")[1][11].start
     log = replaced(replaced(log, "tout_11", f"{start + 1.1 * PERIOD!r}"), "tout2_11", f"{start + 2.1 * PERIOD!r}")
@@ -169,6 +211,47 @@ def test_crossing_after_the_period_is_lost(tmp_path, monkeypatch, capsys):
     print(f"phase post: code 11 crossing late prints missing_codes = {figures.get('missing_codes')}")
     assert status == 0, error
     assert figures["missing_codes"] == "1"
+
+
+@pytest.mark.parametrize("first, second, worst_code", [(0.3, -0.5, 26), (0.5, -0.3, 8)])
+def test_settling_in_both_orders(first, second, worst_code, tmp_path, monkeypatch, capsys):
+    # Move the second-period crossings of codes 8 and 26 by unequal amounts
+    log = case("ci_law40.txt")
+    for window, lsb in ((8, first), (26, second)):
+        log = moved(moved(log, f"tearly_{window}", lsb * LSB_S), f"tearly2_{window}", lsb * LSB_S)
+    status, figures, error = post(ci_run(tmp_path, log), monkeypatch, capsys)
+    print(f"phase post: settling moves {first} and {second} LSB print {figures.get('settle_lsb')} "
+          f"at code {figures.get('settle_code')}")
+    assert status == 0, error
+    assert float(figures["settle_lsb"]) == pytest.approx(0.5, abs=1e-6)
+    assert figures["settle_code"] == str(worst_code)
+    assert round(float(figures["dnl_lsb"]), 3) == 0.265
+
+
+def test_settling_without_a_second_period_crossing(tmp_path, monkeypatch, capsys):
+    log = failed(failed(case("ci_law40.txt"), "tearly_3"), "tearly2_3")
+    status, figures, error = post(ci_run(tmp_path, log), monkeypatch, capsys)
+    print(f"phase post: no crossing in the second period of code 3 gives settle_lsb = {figures.get('settle_lsb')}")
+    assert status == 0, error
+    assert float(figures["settle_lsb"]) == 14.0
+    assert figures["settle_code"] == "3"
+    assert figures["missing_codes"] == "0"
+
+
+def test_two_period_windows_print_no_settling(tmp_path, monkeypatch, capsys):
+    # Write the cases with two-period windows, which leave no period between the step and the measured one
+    monkeypatch.setattr(make_cases, "WINDOW", 2 * PERIOD)
+    log = make_cases.log_text(make_cases.CI_HEADER, phase_post.CI_ORDER, 0)
+    wave = make_cases.wave_text(phase_post.CI_ORDER)
+    status, figures, error = post(ci_run(tmp_path, log, wave), monkeypatch, capsys)
+    print(f"phase post: two-period windows print {list(figures)}")
+    assert status == 0, error
+    assert "settle_lsb" not in figures and "settle_code" not in figures
+    assert round(float(figures["dnl_lsb"]), 3) == 0.265
+
+    # Check the threshold at the print precision
+    assert not phase_post.Timing(PERIOD, 2 * PERIOD * (1 + 1e-7), 3e-9, 0, CODE_COUNT).settling()
+    assert phase_post.Timing(PERIOD, 2.01 * PERIOD, 3e-9, 0, CODE_COUNT).settling()
 
 
 @pytest.mark.parametrize("first, second, limit_passed, named", [
@@ -250,11 +333,17 @@ BROKEN = {
                    "windows = 31, expected 32"),
     "window 31 cut": (lambda run: (run / "run.log").write_text(
         "\n".join(line for line in case("ci_law40.txt").splitlines() if not re.match(r"\w+_31 ", line)) + "\n"),
-        "measure tref_31 is missing"),
+        "measure code_31 is missing"),
     "failed reference": (lambda run: (run / "run.log").write_text(failed(case("ci_law40.txt"), "tref_4")),
                          "measure tref_4 failed"),
     "garbled supply": (lambda run: (run / "run.log").write_text(replaced(case("ci_law40.txt"), "supply_8", "2.0e-3x")),
                        "measure supply_8 reads"),
+    "code between indices": (lambda run: (run / "run.log").write_text(replaced(case("ci_law40.txt"), "code_4", "4.02")),
+                             "code_4 = 4.02 is no code index"),
+    "code past the last": (lambda run: (run / "run.log").write_text(replaced(case("ci_law40.txt"), "code_31", "32")),
+                           "code_31 = 32 is no code index"),
+    "code held twice": (lambda run: (run / "run.log").write_text(replaced(case("ci_law40.txt"), "code_5", "4")),
+                        "code 4 is held in 2 windows, expected 1"),
     "unknown form": (lambda run: (run / "run.log").write_text(replaced(case("ci_law40.txt"), "history", "2")),
                      "history = 2, expected 0 or 1"),
 }
@@ -359,7 +448,42 @@ def test_compare_in_both_orders(moves, worst_code, tmp_path, monkeypatch, capsys
         status, printed, error = post(None, monkeypatch, capsys, "--compare", *folders)
         print(f"phase post: compare prints {printed}")
         assert status == 0, error
-        assert printed == {"largest code difference": f"0.0400 LSB at code {worst_code}"}
+        assert printed["largest code difference"] == f"0.0400 LSB at code {worst_code}"
+
+
+def test_compare_removes_the_common_offset(tmp_path, monkeypatch, capsys):
+    # Delay every code by 0.1 LSB and code 5 by 0.13 LSB
+    log = case("ci_law40.txt")
+    for window in range(CODE_COUNT):
+        lsb = 0.13 if window == 5 else 0.1
+        log = moved(moved(log, f"tout_{window}", lsb * LSB_S), f"tout2_{window}", lsb * LSB_S)
+    first, second = write_run(tmp_path / "a", case("ci_law40.txt")), write_run(tmp_path / "b", log)
+
+    # Expect the mean move as the offset, and 0.13 LSB less that mean at code 5, in both orders
+    offset = (31 * 0.1 + 0.13) / 32
+    for folders, sign in (((first, second), -1), ((second, first), 1)):
+        status, printed, error = post(None, monkeypatch, capsys, "--compare", *folders)
+        print(f"phase post: compare with a common delay prints {printed}")
+        assert status == 0, error
+        assert printed["largest code difference"] == "0.1300 LSB at code 5"
+        assert printed["common offset"] == f"{sign * offset:.4f} LSB"
+        assert printed["largest difference after the offset"] == f"{0.13 - offset:.4f} LSB at code 5"
+
+
+@pytest.mark.parametrize("moves, worst_code", [({12: 0.04, 3: -0.02}, 12), ({12: 0.02, 3: -0.04}, 3)])
+def test_compare_pairs_codes_across_orders(moves, worst_code, tmp_path, monkeypatch, capsys):
+    # Move two codes of the reverse-order run, found by their code lines
+    log = case("reversed_law40.txt")
+    windows = phase_post.read_windows(log, "case")[1]
+    for index, lsb in moves.items():
+        window = [window.index for window in windows].index(index)
+        log = moved(moved(log, f"tout_{window}", lsb * LSB_S), f"tout2_{window}", lsb * LSB_S)
+    first, second = write_run(tmp_path / "a", case("ci_law40.txt")), write_run(tmp_path / "b", log)
+    for folders in ((first, second), (second, first)):
+        status, printed, error = post(None, monkeypatch, capsys, "--compare", *folders)
+        print(f"phase post: compare across orders prints {printed}")
+        assert status == 0, error
+        assert printed["largest code difference"] == f"0.0400 LSB at code {worst_code}"
 
 
 @pytest.mark.parametrize("second_log, message", [

@@ -1,5 +1,6 @@
 """Simulation cost reader tests."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -21,9 +22,15 @@ def test_read_adder_tt():
         rejected_timepoints=0,
         total_iterations=5024,
         transient_iterations=4876,
+        equations=345,
+        nonzeros=0,
         analysis_wall_s=4.58867,
+        load_s=4.05109,
+        factor_s=0.221702,
     )
     assert cost.cpu_s == pytest.approx(5.30)
+    assert cost.operating_point == "Newton"
+    assert cost.operating_point_iterations == 148
     print("rusage: adder tt log read")
 
 
@@ -61,8 +68,41 @@ def test_log_without_rusage_names_every_line(tmp_path):
     with pytest.raises(rusage.RusageError) as error:
         rusage.read_cost(bare)
     message = str(error.value)
-    for name in ("ngspice cpu (s):", "Transient timepoints", "Total iterations", "Total analysis time (seconds)"):
+    for name in ("ngspice cpu (s):", "Transient timepoints", "Total iterations", "Total analysis time (seconds)",
+                 "Circuit Equations", "Circuit total non-zeroes", "Matrix load time", "Matrix factor time"):
         assert name in message
+
+
+@pytest.mark.parametrize("name", ["Circuit total non-zeroes", "Matrix factor time"])
+def test_log_without_a_matrix_line_fails(name, tmp_path):
+    cut = tmp_path / "cut.txt"
+    cut.write_text("".join(line for line in TT_LOG.read_text().splitlines(keepends=True) if not line.startswith(name)))
+    with pytest.raises(rusage.RusageError, match=rf"missing line '{re.escape(name)}'$"):
+        rusage.read_cost(cut)
+    print(f"rusage: a log without {name} refused")
+
+
+# Operating point
+@pytest.mark.parametrize("notes, method", [
+    ([], "Newton"),
+    (["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"], "gmin stepping"),
+    (["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+      "Note: Starting source stepping", "Warning: source stepping failed",
+      "Note: Transient op started", "Note: Transient op finished successfully"], "transient operating point"),
+])
+def test_operating_point_fallback(notes, method, tmp_path):
+    log = tmp_path / "op.txt"
+    log.write_text("\n".join(notes) + "\n" + TT_LOG.read_text())
+    cost = rusage.read_cost(log)
+    print(f"rusage: notes {notes} read as {cost.operating_point}")
+    assert cost.operating_point == method
+
+
+def test_more_transient_than_total_iterations_fails(tmp_path):
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text(TT_LOG.read_text().replace("Transient iterations = 4876", "Transient iterations = 5025"))
+    with pytest.raises(rusage.RusageError, match="5025 transient iterations exceed the 5024 in total"):
+        rusage.read_cost(swapped)
 
 
 def test_garbled_cpu_line_fails(tmp_path):
@@ -77,7 +117,8 @@ def test_cli_prints_one_line(capsys):
     assert cli.main(["rusage", str(TT_LOG), "--label", "adder at tt"]) == 0
     assert capsys.readouterr().out == (
         "adder at tt: 5.30 s of ngspice CPU (5.22 user, 0.08 system), "
-        "1623 time points (1623 accepted, 0 rejected), 5024 iterations, 4.6 s analysis\n"
+        "1623 time points (1623 accepted, 0 rejected), 5024 iterations, 4.6 s analysis; 345 equations, "
+        "0 non-zeros, load 4.05 s, factor 0.22 s; operating point by Newton in 148 iterations\n"
     )
     print("rusage: command line report matches")
 

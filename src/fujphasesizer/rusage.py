@@ -15,10 +15,24 @@ COUNT_LINES = {
     "Rejected timepoints": "rejected_timepoints",
     "Total iterations": "total_iterations",
     "Transient iterations": "transient_iterations",
+    "Circuit Equations": "equations",
+    "Circuit total non-zeroes": "nonzeros",
 }
 TIME_LINES = {
     "Total analysis time (seconds)": "analysis_wall_s",
+    "Matrix load time": "load_s",
+    "Matrix factor time": "factor_s",
 }
+
+# Notes that ngspice prints when Newton fails at the operating point, by the fallback they start
+OPERATING_POINT_NOTES = {
+    "Starting dynamic gmin stepping": "gmin stepping",
+    "Starting true gmin stepping": "gmin stepping",
+    "Starting spice3 gmin stepping": "gmin stepping",
+    "Starting source stepping": "source stepping",
+    "Transient op started": "transient operating point",
+}
+NEWTON = "Newton"
 
 
 class RusageError(ValueError):
@@ -36,13 +50,24 @@ class SimulationCost:
     rejected_timepoints: int
     total_iterations: int
     transient_iterations: int
+    equations: int
+    nonzeros: int
     # Keep apart from CPU time, because this ngspice build reports wall time here
     analysis_wall_s: float
+    load_s: float
+    factor_s: float
+    # Last fallback that the operating point started, or Newton alone
+    operating_point: str = NEWTON
 
     @property
     def cpu_s(self):
         """User and system CPU time together."""
         return self.user_s + self.system_s
+
+    @property
+    def operating_point_iterations(self):
+        """Iterations spent before the transient, on the operating point."""
+        return self.total_iterations - self.transient_iterations
 
 
 # Values
@@ -84,9 +109,15 @@ def read_cost(path):
     if not path.is_file():
         raise RusageError(f"{path}: simulation log not found")
     values = {}
+    operating_point = NEWTON
 
     for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         text = line.strip()
+
+        # Note a fallback of the operating point
+        for note, method in OPERATING_POINT_NOTES.items():
+            if note in text:
+                operating_point = method
 
         # Read the cpu line
         if text.startswith(CPU_PREFIX):
@@ -119,7 +150,13 @@ def read_cost(path):
         lines = "line" if len(missing) == 1 else "lines"
         raise RusageError(f"{path}: missing {lines} {', '.join(missing)}")
 
-    return SimulationCost(**{field: value for field, (value, _) in values.items()})
+    # Check the iteration split
+    total, transient = values["total_iterations"][0], values["transient_iterations"][0]
+    if transient > total:
+        raise RusageError(f"{path}: {transient} transient iterations exceed the {total} in total")
+
+    fields = {field: value for field, (value, _) in values.items()}
+    return SimulationCost(**fields, operating_point=operating_point)
 
 
 def format_cost(cost, label):
@@ -128,5 +165,7 @@ def format_cost(cost, label):
         f"{label}: {cost.cpu_s:.2f} s of ngspice CPU ({cost.user_s:.2f} user, {cost.system_s:.2f} system), "
         f"{cost.timepoints} time points ({cost.accepted_timepoints} accepted, "
         f"{cost.rejected_timepoints} rejected), {cost.total_iterations} iterations, "
-        f"{cost.analysis_wall_s:.1f} s analysis"
+        f"{cost.analysis_wall_s:.1f} s analysis; {cost.equations} equations, {cost.nonzeros} non-zeros, "
+        f"load {cost.load_s:.2f} s, factor {cost.factor_s:.2f} s; operating point by {cost.operating_point} "
+        f"in {cost.operating_point_iterations} iterations"
     )

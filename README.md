@@ -15,13 +15,14 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Weighted adder layout, with wires sized for their current | layout/cml_adder.py, layout/draw.py | built |
 | Weighted adder testbench | benches/adder.sp, benches/adder_post.py | built |
 | Load resistance testbench | benches/adder_load.sp | built |
-| Settling testbench, 2-period against 8-period windows on held bias | benches/adder_settle.sp, benches/adder_settle_post.py | built |
+| Settling testbench, 2-period against 4-period windows on held bias | benches/adder_settle.sp, benches/adder_settle_post.py | built |
 | Operating point testbench, headroom margins of the stack | benches/adder_op.sp | built |
 | Bench bias replicas | benches/adder_bias.spi | built |
 | Wiring capacitance and simulation cost readers | src/fujphasesizer/wiring.py, src/fujphasesizer/rusage.py | built |
 | Whole interpolator netlist: quadrant selectors and their drivers, adder, feedthrough neutraliser, two-stage output buffer, bias generator, supply decoupling | generators/cml_interpolator.py | built, not laid out |
 | Phase testbench, all 32 codes in one transient, with the FFT cross-check and the history form | benches/phase.sp, benches/phase_codes.spi, benches/phase_post.py, generators/phase_codes.py | built |
 | Interpolator operating point testbench | benches/interpolator_op.sp | built |
+| Mixed view, the whole interpolator with the extracted adder | generators/mixed_view.py | built, study only |
 | Divider | | not built |
 
 signoff/pending lists every row and part that is not met or not built yet.
@@ -51,7 +52,7 @@ The command line is .venv/bin/fujphasesizer:
 | fujphasesizer law | prints the ideal law of all 32 codes, its INL and DNL, and the quadrature budget |
 | fujphasesizer size | writes a sizing file from the design equations |
 | fujphasesizer wiring NETLIST NET ... | prints the wiring capacitance of each net of an extracted netlist, with `--difference A,B` for the difference of two nets |
-| fujphasesizer rusage LOG | prints the CPU time, time points and iterations of an ngspice run from its log |
+| fujphasesizer rusage LOG | prints the CPU time, time points, iterations, matrix size, load and factor times of an ngspice run from its log, and how its operating point converged |
 
 Other targets:
 
@@ -61,6 +62,7 @@ Other targets:
 | make size | writes designs/cml_interpolator.toml from the design equations |
 | make netlist | writes build/netlist/ from the sizing file |
 | make layout | writes build/gds/ from the sizing file with KLayout |
+| make mixed | writes the mixed view, build/netlist/cml_interpolator_mixed.spice |
 
 ## Working on a bench
 
@@ -68,7 +70,7 @@ Other targets:
 
 The adder_load bench holds code 7 with static clocks and prints the resistance from VDD to each output at full steer. No row uses it, so `signoff run` leaves it out, and you run it with `signoff sim`.
 
-The adder_settle bench holds vtail and vcas with ideal sources at the operating point of the bench's bias replicas. It runs the eight codes of quadrant 0 in 2-period windows, the form of the CI phase bench, and then in 8-period windows, in one transient. Its post script prints these figures:
+The adder_settle bench holds vtail and vcas with ideal sources at the operating point of the bench's bias replicas. It runs the eight codes of quadrant 0 in 2-period windows, the shorter form that the phase bench could take once the block settles within one period, and then in 4-period windows, in one transient. Four periods agree with eight within 0.002 LSB at every corner (runs/bench-cost.md). Its post script prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -78,23 +80,26 @@ The adder_settle bench holds vtail and vcas with ideal sources at the operating 
 | adder_settle.step_charge_bits01_fc | the same after the 6 to 5 step |
 | adder_settle.step_charge_4to3_fc | the same after the 4 to 3 step, where every slice swaps |
 
-The phase bench drives the whole interpolator with the trapezoidal I, Ibar, Q and Qbar of the corner and steps through the 32 code indices, one per window of one settling and one measured period, in index order (sel4 is the most significant bit). It sources the 50 uA reference from the VDD source, so the supply figure includes it. Its post script prints these figures:
+The phase bench drives the whole interpolator with the trapezoidal I, Ibar, Q and Qbar of the corner and steps through the 32 code indices in index order (sel4 is the most significant bit), one per window of three periods. It sources the 50 uA reference from the VDD source, so the supply figure includes it. The last period of each window is measured, and the two periods before it let the code settle. A step that switches the selector carrying the active clock, or that swaps every slice, still moves the phase by up to 0.82 LSB one period after the step at ss_hot, and two periods after it every code lies within 0.0073 LSB of a 20 ns dwell (runs/settling.md).
+
+The deck prints, for each window, the code index that the select lines hold, the reference crossing, and the first two rising and falling output crossings from a quarter period before the measured period. The post script keeps the latest crossing up to the end of the window, so a settled code keeps its crossing wherever it falls against the period boundaries. It sorts every figure by the printed code index, so the order of the windows does not matter. Its figures are:
 
 | Figure | Meaning |
 |---|---|
 | phase.dnl_lsb, phase.inl_lsb, phase.corner_pair_lsb | linearity over the 28 positions from the rising zero crossings |
 | phase.swing_mvpp | smallest single-ended swing of out_p and out_n over all codes |
 | phase.supply_ma | largest mean supply current of a code, reference included |
-| phase.missing_codes | codes without a rising crossing in their measured period, each scored 14 LSB |
+| phase.missing_codes | codes whose output has no rising crossing from a quarter period before the measured period to the end of the window, each scored 14 LSB |
 | phase.duty_lsb | largest duty-cycle error of the output, from the falling crossings |
+| phase.settle_lsb, phase.settle_code | largest phase change of a code between the second period after its step and the measured period, and its code, printed when the windows are longer than two periods |
 | phase.fft_inl_lsb | INL of the phases of the fundamental, by a numpy FFT of each measured period |
 | phase.fft_diff_lsb, phase.fft_diff_code | largest difference between the two phases of a code once their common offset is removed, and its code |
 | phase.fft_offset_lsb | the common offset between the two methods |
 | phase.fft_flag | 1 when fft_diff_lsb is above 0.3 LSB |
 
-The post script stops, and the run fails, when the common offset exceeds 1 LSB, because then the crossings were taken on the wrong edge. Above 0.3 LSB of difference it only sets fft_flag and names the code on stderr, because a code that has not settled in its measured period legitimately separates the two methods.
+The settling figure is the error that a bench with one settling period would make, and no row judges it. The post script stops, and the run fails, when the common offset exceeds 1 LSB, because then the crossings were taken on the wrong edge. Above 0.3 LSB of difference it only sets fft_flag and names the code on stderr, because a code that has not settled in its measured period legitimately separates the two methods.
 
-With `--at history=1` the bench sweeps the 32 codes twice in nominal order, so that no step exceeds one position, and prints phase.history_lsb, phase.history_code and phase.history_supply_pct. The rows history and history_supply judge them. With `--at window=20n` it dwells 20 ns on every code and measures the last period, and `.venv/bin/python benches/phase_post.py --compare A B` prints the largest code difference between two run folders. Give `--samples 0` to `signoff sim` while you work on the phase bench, since its mismatch rows otherwise add 30 sample runs at tt.
+With `--at history=1` the bench sweeps the 32 codes twice in nominal order, so that no step exceeds one position, and prints phase.history_lsb, phase.history_code and phase.history_supply_pct. The rows history and history_supply judge them. With `--at window=20n` it dwells 20 ns on every code and measures the last period. `.venv/bin/python benches/phase_post.py --compare A B` pairs the codes of two run folders by index and prints their largest difference, their common offset, and the largest difference left once that offset is removed. Give `--samples 0` to `signoff sim` while you work on the phase bench, since its mismatch rows otherwise add 30 sample runs at tt.
 
 The interpolator_op bench holds code index 7 with every input at its crossing and prints the V_DS margin above saturation and the current of the adder, buffer and bias devices, and the bias voltages. Run it with `--schematic`.
 
@@ -108,6 +113,26 @@ signoff extract signoff/cml_interpolator.toml cml_adder
 ```
 
 The layout helper refuses a supply, load, tail or output wire or via array that would carry more than 75 % of its rating in the SG13G2 Process Specification, section 2.15, and the layout script then stops with the net, the width and the current.
+
+## Mixed view
+
+The mixed view is the whole interpolator netlist with the sign-off extraction of the adder in place of the schematic adder. It shows the drawn adder among the schematic selectors, buffer and bias generator. It is a study view and not a sign-off item, and no row judges it.
+
+Build it with:
+
+```
+make mixed
+```
+
+Make first runs `signoff extract signoff/cml_interpolator.toml cml_adder` when the adder layout or schematic has changed. generators/mixed_view.py then writes build/netlist/cml_interpolator_mixed.spice and drops cml_adder_slice and cml_adder_steer, which only the schematic adder instantiates. The script stops, and names the port, when the extracted cml_adder has other ports than the schematic one or the same ports in another order. It also stops when an instance of cml_adder has another number of nets, or when either input file is missing.
+
+Run any bench of the interpolator on the mixed view by setting its netlist:
+
+```
+signoff sim signoff/cml_interpolator.toml phase --samples 0 --corner ss_cold -D interpolator_netlist=build/netlist/cml_interpolator_mixed.spice
+```
+
+The extracted adder is flat, so a probe into its instances, such as the adder margins of interpolator_op, finds no device and prints no value. The inner nets of each unit slice carry labels in the layout, so the extraction names them after the schematic instance, for example xslice2_1_tail, xslice2_1_cascode, xslice2_1_source1 and xslice2_1_source2. The units of a bit count from the left of the core. The phase bench sets nodesets on these 28 nets, because from 0 V Newton fails at the operating point of the extracted adder. The schematic has no nets of these names, so ngspice warns once for each and converges without them.
 
 ## Repository layout
 

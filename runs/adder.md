@@ -16,6 +16,8 @@ Each unit slice stacks its tail, one cascode on vcas and two steering switches, 
 
 The centroid distances are printed by the layout script. The areas and wiring totals come from the sign-off runs of each commit.
 
+Since these runs, the tail, cascode and two pair source nets of every unit slice carry labels with the flat names of their schematic instance, such as xslice2_1_source1, and the units of a bit count from the left. Each label sits on a via where the resistor network of the unlabelled net already had a node. After `make layout`, `signoff extract signoff/cml_interpolator.toml cml_adder` gave all 28 names as nodes. Against the extraction without labels it had the same 272 devices, 2438 resistors, 2000 capacitors and 575.31 fF, one more node on each tail and cascode net, and the same resistance between the device groups of each net of xslice0_0. `signoff run signoff/cml_interpolator.toml --only drc,lvs,pex` then passed drc, lvs and pex of cml_adder.
+
 ## Output and clock wiring
 
 `fujphasesizer wiring` summed the wiring capacitance of each net of the sign-off netlist, with capacitors inside a net left out.

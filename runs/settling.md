@@ -1,8 +1,56 @@
-# Settling of the CI form against a 20 ns dwell
+# Settling of the phase bench against a 20 ns dwell
+
+The phase bench gives each code a window of three periods and measures the last one. This record compares that form with a bench that dwells 20 ns on every code and measures its last period. The fujphasesizer architecture, section Phase measurement, asks every code to lie within 0.05 LSB of the dwell at every corner, on the schematic and on the extracted block. The comparison pairs the codes of the two runs by index.
+
+## Three-period windows
+
+Both forms take the codes in index order. The table gives the largest difference of a code between the two forms, raw and after their common offset, and the one-period error phase.settle_lsb that the three-period run prints, which is the error a bench with one settling period would make.
+
+| View | Corner and conditions | Largest difference (LSB) | At code | After the common offset (LSB) | phase.settle_lsb (LSB) | At code |
+|---|---|---|---|---|---|---|
+| schematic | tt | 0.0046 | 0 | 0.0034 | 0.124 | 24 |
+| schematic | ss_cold | 0.0072 | 0 | 0.0073 | 0.126 | 16 |
+| schematic | ss_hot | 0.0062 | 16 | 0.0069 | 0.825 | 16 |
+| schematic | ff_cold | 0.0039 | 0 | 0.0032 | 0.094 | 24 |
+| schematic | ff_hot | 0.0035 | 4 | 0.0039 | 0.105 | 24 |
+| schematic | ss_cold, VDD 1.14 V | 0.0072 | 0 | 0.0071 | 0.613 | 28 |
+| schematic | ss_cold, iref 45 uA | 0.0073 | 0 | 0.0056 | 0.721 | 28 |
+| schematic | ss_cold, iref 55 uA | 0.0063 | 0 | 0.0060 | 0.154 | 24 |
+| mixed | ss_cold | 0.0336 | 28 | 0.0325 | 2.987 | 28 |
+| mixed | ss_hot | 0.0437 | 28 | 0.0424 | 2.445 | 28 |
+
+Every code lies within 0.05 LSB of the dwell in every run. On the schematic the largest difference is at code 0, which the run measures two periods after the operating point, and it stays under 0.0073 LSB. On the mixed view, where the sign-off extraction of the adder replaces its schematic, code 28 is the slowest. Its step from code 27 swaps every slice in quadrant (sel4, sel3) = (1, 1). One period after that step the code is still 2.4 to 3.0 LSB away, and two periods after it 0.034 to 0.044 LSB, so the extracted adder leaves little margin. The error falls by a factor of 56 to 89 over that period, a time constant of 110 to 125 ps, against about 100 ps on the schematic. A design that settles a one-position step within one period is what widens this margin and allows shorter windows.
+
+The one-period error is taken at the latest crossing up to the end of the second period of the window. Where a code crosses next to that boundary, as code 28 does at VDD 1.14 V and with iref at 45 uA, a small shift moves that crossing a whole period earlier. The figure then jumps between codes and runs, as it does between the three-period run (0.721 LSB at code 28) and the dwell (0.140 LSB at code 16) with iref at 45 uA.
+
+### Runs
+
+All runs used the phase bench and post script of this change, at fin = 2 GHz with a 15 ps cap on the internal step.
+
+| Run | Command |
+|---|---|
+| CI form, five corners | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+| Dwell, five corners | the same with `--at window=20n` |
+| CI form, VDD 1.14 V | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner ss_cold --at vdd=1.14` |
+| Dwell, VDD 1.14 V | the same with `--at window=20n` |
+| CI form, iref 45 and 55 uA | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner ss_cold --at iref=45u,55u` |
+| Dwell, iref 45 and 55 uA | the same with `--at window=20n` |
+| CI form, mixed view | `signoff sim signoff/cml_interpolator.toml phase --samples 0 --corner ss_cold,ss_hot -D interpolator_netlist=build/netlist/cml_interpolator_mixed.spice` |
+| Dwell, mixed view | the same with `--at window=20n` |
+
+`.venv/bin/python benches/phase_post.py --compare` read each pair of run folders. The history runs that `signoff sim` adds to these commands were stopped, because the rows judge them in `signoff run`. The mixed-view runs started the slice pair sources from 1.2 V and 0.62 V instead of the 0.6 V of the committed nodesets. That changes where Newton starts, and the operating point that it finds is the same.
+
+Each dwell run cost 138 to 147 s of ngspice CPU on the schematic and 729 to 762 s on the mixed view.
+
+### Choice of the form
+
+The windows stay in index order. Two-period windows missed the dwell at every corner in index order, as the next section shows at ss_cold, and a one-position step in quadrant (1, 1) still missed by 0.087 LSB there. No order of two-period windows can pass until the design settles a step within one period. Three periods pass in every run above, at 5726 time points at ss_cold against 3978 for two periods.
+
+## Two-period windows, at commit 3717587
 
 The CI form of the phase bench gives each code one settling period and one measured period. This run checks it against a bench that dwells 20 ns on every code and measures the last period, at ss_cold, on the schematic of the whole interpolator at commit 3717587. The fujphasesizer architecture, section Bias nets, asks for agreement within 0.05 LSB.
 
-## Runs
+### Runs
 
 | Run | Command | CPU (s) | Time points |
 |---|---|---|---|
@@ -11,7 +59,7 @@ The CI form of the phase bench gives each code one settling period and one measu
 
 `.venv/bin/python benches/phase_post.py --compare` read both run folders.
 
-## Result
+### Result
 
 The largest difference is 0.129 LSB at code 16, so the CI form misses the 0.05 LSB criterion. Five codes differ by more than 0.05 LSB:
 
@@ -35,6 +83,6 @@ The other 27 codes agree within 0.048 LSB (code 4, after the 3 to 4 step).
 | phase.duty_lsb | 0.164 | 0.006 |
 | phase.fft_diff_lsb | 0.200 | 0.083 |
 
-## Cause
+### Cause
 
 Within the dwell, the phase in the third period after each step already equals that of the last of the 40 periods within 0.007 LSB, while the second period, the one that the CI form measures, is off by up to 0.47 LSB (code 28). The error is therefore not in the bias nets, whose window means stay within 0.43 mV over the codes (runs/interpolator-schematic.md), but in the transient that each step starts. It decays with a time constant near 100 ps. The codes that miss are those whose output crossing falls early in the measured period, only about one period after the step, and those that follow a switch of the selector that carries the active clock. The settling bench of the adder measures quadrant 0 only, where the crossings fall late in the period, and did not see this. The design review records it as finding R33, with the leads for a fix.
