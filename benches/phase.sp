@@ -16,7 +16,9 @@
 .param settle={history ? 40/fin : 2/fin}
 .param window={3/fin}
 .param slew=30p
-.param maxstep=15p
+* Cap the internal step at 25 ps, which kept every code of the mixed view within 0.015 LSB of a
+* 2 ps reference once their common offset is removed, where 30 ps missed by 0.026 LSB
+.param maxstep=25p
 .param iref=50u
 .csparam period={period}
 .csparam settle={settle}
@@ -30,6 +32,9 @@ vdd vdd 0 {vdd}
 iref vdd iref {iref}
 
 * Quadrature inputs, I rising at every period and Q a quarter period later
+* Keep PULSE sources, whose corners put time points at the same place in every period. Inputs
+* without breakpoints cost fewer time points, but their step error then differs from window to
+* window, which read 0.016 LSB in the history run at a 12 ps cap against 0.003 LSB here.
 vip i_p 0 pulse({vdd-vswing} {vdd} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
 vin i_n 0 pulse({vdd} {vdd-vswing} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
 vqp q_p 0 pulse({vdd-vswing} {vdd} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})

@@ -25,7 +25,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - A 0.38 V full-steer adder swing cannot meet swing and DNL together. Edges slow enough for DNL under 0.5 LSB leave 151 to 243 mV at ff with bcs (model).
      - breaks swing or dnl
      - A limiting output buffer of two stages follows the adder, and the sizer uses the pair transfer curve and an edge model.
-     - Adder sweep of the selector stand-in at five corners in runs/adder.md. With the passive selectors and the two-stage buffer of the whole interpolator, the schematic phase bench read 487 to 558 mVpp and a DNL of 0.32 to 0.55 LSB at the five corners (runs/interpolator-schematic.md), where the DNL missed only at ss_hot, from settling (R33). With three periods a code it reads 0.26 to 0.43 LSB, and 0.44 LSB at worst over 30 samples (runs/settling.md).
+     - Adder sweep of the selector stand-in at five corners in runs/adder.md. With the passive selectors and the two-stage buffer of the whole interpolator, the schematic phase bench read 487 to 558 mVpp and a DNL of 0.32 to 0.55 LSB at the five corners (runs/interpolator-schematic.md), where the DNL missed only at ss_hot, from settling (R33). With three periods a code it reads 0.27 to 0.42 LSB, and 0.45 LSB at worst over 30 samples (runs/interpolator-schematic.md, run H).
      - open
    * - R3
      - The mismatch estimate left out the pair factor and the worst-of-30 rule, so mc_dnl fails near the arctan law with 4/0.13 um pairs.
@@ -210,7 +210,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R33
      - One settling period is not enough after the largest steps of the CI order, for codes whose crossing falls early in the measured period. After a step of all seven slices or a selector that switches the active clock line, the error decays with a time constant near 100 ps, but a crossing at the start of the measured period comes only one period after the step. At ss_cold the CI form differs from a 20 ns dwell by up to 0.13 LSB (code 16), and at ss_hot code 16 is 0.83 LSB away from an 8-period window, which makes the CI form miss DNL (0.555 LSB) and corner_pair (0.957 LSB) there. Every code has settled one period later. The settling bench of the adder never saw this, because its quadrant-0 crossings fall late in the period.
      - breaks dnl and corner_pair at ss_hot, and the dwell check of R16
-     - The phase bench now gives each code three periods (R36), so the rows measure settled phase and pass at ss_hot. The design itself still needs more than one period, and on the mixed view code 28 is 2.4 to 3.0 LSB away one period after the 3 to 4 step. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources and adder pair degeneration are the leads.
+     - The phase bench now gives each code three periods (R36), so the rows measure settled phase and pass at ss_hot. The design itself still needs more than one period, and on the mixed view code 28 is 2.5 to 3.0 LSB away one period after the 3 to 4 step. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources and adder pair degeneration are the leads.
      - runs/settling.md, phase.settle_lsb at each corner, and the work item on select drivers and headroom, which asks for one-period settling.
      - closed for the bench, open for the design
    * - R34
@@ -229,7 +229,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - The CI form of the phase bench did not measure settled phase. With one settling period, index order missed a 20 ns dwell by 0.092 to 0.830 LSB at the five corners (code 16 at ss_hot), and nominal order still by 0.071 to 0.144 LSB. Three periods agreed within 0.0072 LSB.
      - false dnl and corner_pair failures at ss_hot, and misreadings of up to 0.13 LSB elsewhere
      - Each code gets a window of three periods and the last one is measured. The bench also prints the one-period error, phase.settle_lsb, for the datasheet. Shorter windows wait for a design that settles a step within one period.
-     - runs/settling.md: within 0.0073 LSB of the dwell at the five corners, at VDD 1.14 V and with iref at 45 and 55 uA on the schematic, and within 0.044 LSB at ss_cold and ss_hot on the mixed view, where code 28 leaves little margin. The dnl and corner_pair rows now pass on the schematic at every corner and over 30 samples.
+     - runs/settling.md: within 0.008 LSB of the dwell at the five corners, at VDD 1.14 V and with iref at 45 and 55 uA on the schematic, and within 0.041 LSB at ss_cold and ss_hot on the mixed view, where code 28 leaves little margin. The dnl and corner_pair rows now pass on the schematic at every corner and over 30 samples.
      - closed on the schematic and the mixed view
    * - R37
      - A code whose crossing fell just outside its measured period was scored missing, which read 14 LSB of DNL (index 28 on the mixed view, and on the schematic at VDD 1.14 V and with iref at 45 uA). Figures and the dwell comparison took the window order for the code order.
@@ -240,7 +240,7 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R38
      - The extracted block does not fit the CI budget. With the adder alone extracted, the matrix grew from 602 to 2,075 equations and from 3,432 to 56,045 non-zeros, and Newton failed at the operating point at every corner, so gmin stepping, source stepping or the transient operating point took 469 to 4,341 iterations.
      - breaks the 60-minute CI limit
-     - The 28 slice nets of the adder carry labels, and the phase bench sets nodesets on them, so Newton converges in 14 to 34 iterations at every corner in both forms. The transient settings were measured against a tight reference, and the cost record gives the projection for the fully extracted block and the remaining levers.
+     - The 28 slice nets of the adder carry labels, and the phase bench sets nodesets on them, so Newton converges in 15 to 34 iterations at every corner in both forms. The transient settings were measured against a tight reference, and the cost record gives the projection for the fully extracted block and the remaining levers.
      - runs/bench-cost.md, and the phase bench cost that .ci/run prints from the sign-off log.
      - open until the block is laid out
    * - R39
@@ -283,11 +283,11 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - Judged on raw phase, a 15 ps cap on the internal step missed a tight reference by 0.054 LSB on the mixed view, half of it a delay common to every code. Every phase row is relative, so the common delay does not count.
      - forces a needless 1.5 times the cost, or hides a real error
      - Bench settings are judged per code after the common offset is removed, within 0.02 LSB of a reference with a 2 ps cap and reltol 1e-4. `phase_post.py --compare` prints both.
-     - runs/bench-cost.md, transient settings.
+     - runs/bench-cost.md, transient settings. The bench now caps the step at 25 ps, within 0.0145 LSB of the reference after the offset, for 20 % fewer time points than 15 ps. Inputs without breakpoints were cheaper still, but their step error differed from window to window and read 0.016 LSB in the history run.
      - closed
    * - R46
      - The extracted cost sits in the operating point, the supply meshes and the devices. The supply meshes hold about half of the non-zeros and coupling capacitors a third, and a MOS costs about 6 us an iteration.
      - breaks the 60-minute CI limit on 2 cores
-     - In order: labels and a Newton operating point (done), the settled form at a 15 ps cap, a design that settles within one period, a layout with fewer supply pieces and shielded signal tracks, the spec faults measured for their corners, and the shorter adder settling bench (done).
+     - In order: labels and a Newton operating point (done), the settled form at the cheapest accurate settings (done), a design that settles within one period, a layout with fewer supply pieces and shielded signal tracks, the spec faults measured for their corners, and the shorter adder settling bench (done).
      - runs/bench-cost.md after each step.
      - open

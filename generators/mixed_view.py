@@ -4,6 +4,10 @@ import argparse
 import pathlib
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+from fujphasesizer.generate import write_complete  # noqa: E402
+
 NAME = "mixed_view"
 
 
@@ -195,13 +199,7 @@ def main():
     if dropped:
         print(f"{NAME}: dropped {', '.join(dropped)}, no longer instantiated")
 
-    # Replace the old file only once the new one is complete
-    output = pathlib.Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_suffix(".tmp")
-    temporary.write_text(text)
-    temporary.replace(output)
-    print(f"{NAME}: wrote {output}")
+    write_complete(arguments.output, text, NAME)
     return 0
 
 

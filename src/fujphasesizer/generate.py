@@ -23,11 +23,15 @@ def run(name, description, default_output, text_of):
         print(f"{name}: error: {error}", file=sys.stderr)
         return 1
 
-    # Replace the old file only once the new one is complete
-    output = pathlib.Path(arguments.output)
+    write_complete(arguments.output, text, name)
+    return 0
+
+
+def write_complete(path, text, name):
+    """Write a generated file through a temporary one, so that a failed run leaves the old file whole."""
+    output = pathlib.Path(path)
     output.parent.mkdir(parents=True, exist_ok=True)
     temporary = output.with_suffix(".tmp")
     temporary.write_text(text)
     temporary.replace(output)
     print(f"{name}: wrote {output}")
-    return 0

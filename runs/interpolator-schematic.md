@@ -30,6 +30,7 @@ The iref pin is the tail bias net. The reference current of 50 uA flows through 
 | E | ngspice on copies of the CI-form decks of run B, with averages of vcas, vtail and vbuf over each measured period and the extremes of vcas added |
 | F | one at a time on the otherwise idle machine: `signoff sim ... adder --schematic`, `signoff sim ... adder` (extracted) and `signoff sim ... phase --schematic`, each at ss_cold |
 | G | ngspice on a copy of the ss_hot CI-form deck of run B with window={8/fin}, compared with run B by `benches/phase_post.py --compare` |
+| H | `signoff run signoff/cml_interpolator.toml` with the three-period form of the phase bench, SIGNOFF OPEN |
 
 ## Binding rows
 
@@ -46,6 +47,21 @@ Run A judges the ten binding rows on the schematic. The corner figures come from
 | limit | at most 0.5 | at most 0.75 | at most 0.25 | at least 250 | at most 2.5 |
 
 DNL and corner pair miss at ss_hot. Both come from codes that have not settled in their measured period, code 16 above all, which is 0.83 LSB from an 8-period window there (run G, finding R33 of the design review, and runs/settling.md). With 8-period windows the same corner reads 0.257 LSB of DNL, 0.258 LSB of INL and 0.041 LSB of corner pair. Every other figure is met. The supply figure includes the reference current.
+
+### Three-period windows
+
+The phase bench now gives each code three periods (runs/settling.md). Run H judges the same rows with it, and every row is met on the schematic at every corner and over 30 samples.
+
+| Corner | DNL (LSB) | INL (LSB) | Corner pair (LSB) | Swing (mVpp) | Supply (mA) |
+|---|---|---|---|---|---|
+| tt | 0.338 | 0.391 | 0.015 | 538.4 | 2.119 |
+| ss_cold | 0.348 | 0.410 | 0.010 | 559.2 | 2.014 |
+| ss_hot | 0.269 | 0.266 | 0.040 | 547.4 | 2.096 |
+| ff_cold | 0.422 | 0.492 | 0.003 | 518.4 | 2.164 |
+| ff_hot | 0.323 | 0.348 | 0.020 | 487.9 | 2.264 |
+| worst of 30 samples at tt | 0.449 (sample 24) | 0.460 (sample 8) | 0.024 (sample 26) | 484.7 (sample 17) | 2.230 (sample 27) |
+
+In run H the history run read 0.0028 LSB at ss_hot and 0.171 % at ss_cold.
 
 ## History
 

@@ -4,28 +4,30 @@ The phase bench gives each code a window of three periods and measures the last 
 
 ## Three-period windows
 
-Both forms take the codes in index order. The table gives the largest difference of a code between the two forms, raw and after their common offset, and the one-period error phase.settle_lsb that the three-period run prints, which is the error a bench with one settling period would make.
+Both forms take the codes in index order, with the committed bench and its 25 ps cap on the internal step. The table gives the largest difference of a code between the two forms, raw and after their common offset, and the one-period error phase.settle_lsb that the three-period run prints, which is the error a bench with one settling period would make. The last column repeats the comparison after the common offset with inputs without breakpoints and a 12 ps cap in both forms, a setting of the cost study in runs/bench-cost.md.
 
-| View | Corner and conditions | Largest difference (LSB) | At code | After the common offset (LSB) | phase.settle_lsb (LSB) | At code |
-|---|---|---|---|---|---|---|
-| schematic | tt | 0.0046 | 0 | 0.0034 | 0.124 | 24 |
-| schematic | ss_cold | 0.0072 | 0 | 0.0073 | 0.126 | 16 |
-| schematic | ss_hot | 0.0062 | 16 | 0.0069 | 0.825 | 16 |
-| schematic | ff_cold | 0.0039 | 0 | 0.0032 | 0.094 | 24 |
-| schematic | ff_hot | 0.0035 | 4 | 0.0039 | 0.105 | 24 |
-| schematic | ss_cold, VDD 1.14 V | 0.0072 | 0 | 0.0071 | 0.613 | 28 |
-| schematic | ss_cold, iref 45 uA | 0.0073 | 0 | 0.0056 | 0.721 | 28 |
-| schematic | ss_cold, iref 55 uA | 0.0063 | 0 | 0.0060 | 0.154 | 24 |
-| mixed | ss_cold | 0.0336 | 28 | 0.0325 | 2.987 | 28 |
-| mixed | ss_hot | 0.0437 | 28 | 0.0424 | 2.445 | 28 |
+| View | Corner and conditions | Largest difference (LSB) | At code | After the common offset (LSB) | phase.settle_lsb (LSB) | At code | Without breakpoints at 12 ps (LSB) |
+|---|---|---|---|---|---|---|---|
+| schematic | tt | 0.0049 | 0 | 0.0037 | 0.128 | 24 | 0.0166 |
+| schematic | ss_cold | 0.0069 | 0 | 0.0066 | 0.120 | 16 | 0.0216 |
+| schematic | ss_hot | 0.0078 | 16 | 0.0079 | 0.806 | 16 | 0.0173 |
+| schematic | ff_cold | 0.0045 | 0 | 0.0038 | 0.094 | 24 | 0.0217 |
+| schematic | ff_hot | 0.0028 | 20 | 0.0029 | 0.102 | 24 | 0.0160 |
+| schematic | ss_cold, VDD 1.14 V | 0.0072 | 0 | 0.0060 | 0.626 | 28 | 0.0191 |
+| schematic | ss_cold, iref 45 uA | 0.0076 | 0 | 0.0069 | 0.710 | 28 | 0.0245 |
+| schematic | ss_cold, iref 55 uA | 0.0059 | 0 | 0.0055 | 0.154 | 24 | 0.0231 |
+| mixed | ss_cold | 0.0325 | 28 | 0.0313 | 3.014 | 28 | 0.0377 |
+| mixed | ss_hot | 0.0409 | 28 | 0.0398 | 2.505 | 28 | 0.0478 |
 
-Every code lies within 0.05 LSB of the dwell in every run. On the schematic the largest difference is at code 0, which the run measures two periods after the operating point, and it stays under 0.0073 LSB. On the mixed view, where the sign-off extraction of the adder replaces its schematic, code 28 is the slowest. Its step from code 27 swaps every slice in quadrant (sel4, sel3) = (1, 1). One period after that step the code is still 2.4 to 3.0 LSB away, and two periods after it 0.034 to 0.044 LSB, so the extracted adder leaves little margin. The error falls by a factor of 56 to 89 over that period, a time constant of 110 to 125 ps, against about 100 ps on the schematic. A design that settles a one-position step within one period is what widens this margin and allows shorter windows.
+Every code lies within 0.05 LSB of the dwell in every run. On the schematic the largest difference stays under 0.008 LSB, mostly at code 0, which the run measures two periods after the operating point.
 
-The one-period error is taken at the latest crossing up to the end of the second period of the window. Where a code crosses next to that boundary, as code 28 does at VDD 1.14 V and with iref at 45 uA, a small shift moves that crossing a whole period earlier. The figure then jumps between codes and runs, as it does between the three-period run (0.721 LSB at code 28) and the dwell (0.140 LSB at code 16) with iref at 45 uA.
+With PULSE inputs both forms place time points at the same input corners in every period, so their step errors cancel and the difference is settling alone. Inputs without breakpoints let the time grid fall differently in the two runs, so each code carries up to about 0.02 LSB of step error on its own, which the last column shows.
+
+On the mixed view, where the sign-off extraction of the adder replaces its schematic, code 28 is the slowest. Its step from code 27 swaps every slice in quadrant (sel4, sel3) = (1, 1). One period after that step the code is still 2.5 to 3.0 LSB away, and two periods after it 0.033 to 0.041 LSB. The error falls by a factor of about 60 to 90 over that period, a time constant of 110 to 125 ps, against about 100 ps on the schematic. The extracted adder therefore leaves little margin, and a design that settles a one-position step within one period is what widens it and allows shorter windows.
+
+The one-period error is taken at the latest crossing up to the end of the second period of the window. Where a code crosses next to that boundary, as code 28 does at VDD 1.14 V and with iref at 45 uA, a small shift moves that crossing a whole period earlier, and the figure then jumps between codes and runs.
 
 ### Runs
-
-All runs used the phase bench and post script of this change, at fin = 2 GHz with a 15 ps cap on the internal step.
 
 | Run | Command |
 |---|---|
@@ -38,13 +40,11 @@ All runs used the phase bench and post script of this change, at fin = 2 GHz wit
 | CI form, mixed view | `signoff sim signoff/cml_interpolator.toml phase --samples 0 --corner ss_cold,ss_hot -D interpolator_netlist=build/netlist/cml_interpolator_mixed.spice` |
 | Dwell, mixed view | the same with `--at window=20n` |
 
-`.venv/bin/python benches/phase_post.py --compare` read each pair of run folders. The history runs that `signoff sim` adds to these commands were stopped, because the rows judge them in `signoff run`. The mixed-view runs started the slice pair sources from 1.2 V and 0.62 V instead of the 0.6 V of the committed nodesets. That changes where Newton starts, and the operating point that it finds is the same.
-
-Each dwell run cost 138 to 147 s of ngspice CPU on the schematic and 729 to 762 s on the mixed view.
+Every run used the committed bench, and the same commands with a copy of the bench that draws its inputs without breakpoints and caps the step at 12 ps gave the last column. `.venv/bin/python benches/phase_post.py --compare` read each pair of run folders. The history runs that `signoff sim` adds to these commands were stopped, because the rows judge them in `signoff run`. Each dwell run cost 104 to 128 s of ngspice CPU on the schematic and 570 to 604 s on the mixed view.
 
 ### Choice of the form
 
-The windows stay in index order. Two-period windows missed the dwell at every corner in index order, as the next section shows at ss_cold, and a one-position step in quadrant (1, 1) still missed by 0.087 LSB there. No order of two-period windows can pass until the design settles a step within one period. Three periods pass in every run above, at 5726 time points at ss_cold against 3978 for two periods.
+The windows stay in index order. Two-period windows missed the dwell at every corner in index order, as the next section shows at ss_cold, and a one-position step in quadrant (1, 1) still missed by 0.087 LSB there. No order of two-period windows can pass until the design settles a step within one period. Three periods pass in every run above.
 
 ## Two-period windows, at commit 3717587
 
