@@ -7,8 +7,9 @@
 * Give every code three periods, because a step that switches the selector carrying the active
 * clock, or swaps every slice, is still settling a period after it. Two periods read up to
 * 0.83 LSB off a 20 ns dwell at ss_hot. A longer window (window=20n) dwells on each code.
-* history=1 sweeps the 32 codes twice in nominal order, for the history figures.
-.param history=0
+* history=1 sweeps the 32 codes twice in nominal order, for the history figures, and nominal=1
+* once, with no step larger than one position.
+.param history=0 nominal=0
 .param period={1/fin}
 * Start the CI form two periods after the operating point, which moved no code at ss_cold by
 * more than 0.01 LSB against six. Give the history form 40 periods, because the bias nets take
@@ -25,6 +26,7 @@
 .csparam window={window}
 .csparam maxstep={maxstep}
 .csparam history={history}
+.csparam nominal={nominal}
 .csparam windows={history ? 64 : 32}
 
 * Supply, metering the bias reference too
@@ -35,10 +37,26 @@ iref vdd iref {iref}
 * Keep PULSE sources, whose corners put time points at the same place in every period. Inputs
 * without breakpoints cost fewer time points, but their step error then differs from window to
 * window, which read 0.016 LSB in the history run at a 12 ps cap against 0.003 LSB here.
-vip i_p 0 pulse({vdd-vswing} {vdd} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
-vin i_n 0 pulse({vdd} {vdd-vswing} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
-vqp q_p 0 pulse({vdd-vswing} {vdd} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
-vqn q_n 0 pulse({vdd} {vdd-vswing} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vip i_p_source 0 pulse({vdd-vswing} {vdd} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vin i_n_source 0 pulse({vdd} {vdd-vswing} {period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vqp q_p_source 0 pulse({vdd-vswing} {vdd} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+vqn q_n_source 0 pulse({vdd} {vdd-vswing} {1.25*period-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
+
+* Source resistance
+* Set rsource to drive each input through a resistor, a stand-in for the divider's output. The
+* sign-off runs keep the ideal sources of the specification.
+.param rsource=0
+.if (rsource > 0)
+rip i_p_source i_p {rsource}
+rin i_n_source i_n {rsource}
+rqp q_p_source q_p {rsource}
+rqn q_n_source q_n {rsource}
+.else
+vip_wire i_p_source i_p 0
+vin_wire i_n_source i_n 0
+vqp_wire q_p_source q_p 0
+vqn_wire q_n_source q_n 0
+.endif
 
 * Select lines, one code index per window
 .include $ROOT/benches/phase_codes.spi
@@ -77,7 +95,7 @@ con out_n 0 {cload}
 .control
 let tstop = settle + windows*window
 tran 5p $&tstop 0 $&maxstep
-let vref = v(i_p) - v(i_n)
+let vref = v(i_p_source) - v(i_n_source)
 let vout = v(out_p) - v(out_n)
 let isupply = -i(vdd)
 
@@ -134,6 +152,7 @@ echo "period_s = $&period"
 echo "window_s = $&window"
 echo "settle_s = $&settle"
 echo "history = $&history"
+echo "nominal = $&nominal"
 
 * Report the cost of the run for CI
 rusage all

@@ -46,9 +46,25 @@ POSITION_INDICES = tuple(
 )
 CORNER_PAIRS = tuple(POSITION_INDICES[position] for position in CORNER_POSITIONS)
 
+
+
+def _build_nominal_order():
+    """The 32 code words by position, each corner pair entered from the quadrant before it."""
+    order = []
+    previous = CODE_MAP[POSITION_INDICES[POSITION_COUNT - 1][0]]
+    for indices in POSITION_INDICES:
+        # Take the code in the previous quadrant first, so that the selector switches alone on the
+        # clock that carries no weight at a corner pair
+        for index in sorted(indices, key=lambda index: (CODE_MAP[index].sel4, CODE_MAP[index].sel3)
+                            != (previous.sel4, previous.sel3)):
+            order.append(index)
+            previous = CODE_MAP[index]
+    return tuple(order)
+
+
 # Code orders of the phase bench
 CI_ORDER = tuple(range(CODE_COUNT))
-NOMINAL_ORDER = tuple(index for indices in POSITION_INDICES for index in indices)
+NOMINAL_ORDER = _build_nominal_order()
 HISTORY_ORDER = NOMINAL_ORDER * 2
 
 
