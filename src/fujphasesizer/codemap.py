@@ -59,7 +59,10 @@ def _build_nominal_order():
                             != (previous.sel4, previous.sel3)):
             order.append(index)
             previous = CODE_MAP[index]
-    return tuple(order)
+
+    # Start in quadrant (0, 0) at position 0, where the operating point of the benches is found
+    start = order.index(POSITION_INDICES[0][0])
+    return tuple(order[start:] + order[:start])
 
 
 # Code orders of the phase bench
