@@ -170,6 +170,32 @@ def test_history_form_sweeps_the_nominal_order(tmp_path):
     assert figures["missing_codes"] == "0"
 
 
+def test_nominal_form_sweeps_once_in_nominal_order(runs, tmp_path):
+    folder = simulate(tmp_path / "nominal", nominal=1, window="{2/fin}")
+    log = folder / "run.log"
+    timing, windows = phase_post.read_windows(read_log(log), str(log))
+    assert [window.index for window in windows] == list(phase_codes.NOMINAL_ORDER)
+    assert timing.window == pytest.approx(1e-9)
+
+    # Compare with the CI form code by code
+    done = run_post("--compare", runs["plain"], folder)
+    print(f"phase deck: nominal form against the CI form: {done.stdout.strip()}{done.stderr.strip()}")
+    assert done.returncode == 0
+    assert float(done.stdout.split("=")[1].split()[0]) < 0.01
+
+
+def test_source_resistance_keeps_the_reference_at_the_source(runs, tmp_path):
+    folder = simulate(tmp_path / "resistance", rsource=750)
+    deck = (folder / "run.sp").read_text()
+    assert "rip i_p_source i_p {rsource}" in deck
+
+    # Expect no phase move, because the stand-in draws no input current
+    done = run_post("--compare", runs["plain"], folder)
+    print(f"phase deck: inputs behind 750 ohm against ideal sources: {done.stdout.strip()}{done.stderr.strip()}")
+    assert done.returncode == 0
+    assert float(done.stdout.split("=")[1].split()[0]) < 0.001
+
+
 def test_longer_window_scales_the_deck_and_compares(runs, tmp_path):
     folder = simulate(tmp_path / "long", window="{4/fin}")
     values = phase_post.parse_measures(read_log(folder / "run.log"))
@@ -200,6 +226,7 @@ def test_select_orders():
         sel0, sel1, sel2, sel3, sel4 = phase_codes.window_bits(phase_codes.CI_ORDER, window)
         assert sel4 * 16 + sel3 * 8 + sel2 * 4 + sel1 * 2 + sel0 == window
     positions = [phase_codes.CODE_MAP[index].position for index in phase_codes.HISTORY_ORDER]
-    assert positions[:32] == sorted(list(range(28)) + [0, 7, 14, 21])
+    assert positions[:32] == sorted(list(range(28)) + [7, 14, 21]) + [0]
     assert positions[32:] == positions[:32]
     assert sorted(phase_codes.HISTORY_ORDER[:32]) == list(range(CODE_COUNT))
+    assert phase_codes.HISTORY_ORDER[:32] == phase_codes.NOMINAL_ORDER
