@@ -46,6 +46,67 @@ Every run used the committed bench, and the same commands with a copy of the ben
 
 The windows stay in index order. Two-period windows missed the dwell at every corner in index order, as the next section shows at ss_cold, and a one-position step in quadrant (1, 1) still missed by 0.087 LSB there. No order of two-period windows can pass until the design settles a step within one period. Three periods pass in every run above.
 
+## One-position steps in two-period windows
+
+A bench with two periods a code is a third cheaper than the CI form, but it needs a design that settles a step within one period. This section tries it in the order where no step is larger than one position, which is also what a clock-recovery loop does.
+
+### Form
+
+The nominal form (`--at nominal=1`) takes the 32 code indices by position, starting at index 7. At a corner pair it takes the code of the quadrant before first, so that the selector switches alone on the clock that carries no weight (index 0 to 8, 15 to 31, 24 to 16, and 23 back to 7 in a second sweep). The history form sweeps the same order twice. With `--at window=1n` each code gets one settling period and one measured period.
+
+### Runs
+
+| Run | Command |
+|---|---|
+| Two periods, five corners | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at nominal=1 --at window=1n` |
+| Dwell, five corners | the same with `--at window=20n` |
+| Four periods, ss_hot | the same at ss_hot with `--at window=2n`, for the screening below |
+
+`.venv/bin/python benches/phase_post.py --compare` read each pair of run folders, and the history runs that `signoff sim` adds were stopped.
+
+### Result before the changes
+
+At commit 6faf7a7, the design as it stood before the select drivers and the headroom were changed:
+
+| Corner | Largest difference (LSB) | At code | Code 20, 3 to 4 (LSB) | Code 27, 4 to 3 (LSB) | Code 28, 5 to 4 (LSB) | Codes over 0.05 LSB |
+|---|---|---|---|---|---|---|
+| tt | +0.053 | 20 | +0.053 | +0.031 | +0.002 | 1 |
+| ss_cold | +0.077 | 20 | +0.077 | -0.040 | +0.002 | 1 |
+| ss_hot | +0.106 | 20 | +0.106 | +0.071 | +0.077 | 4 |
+| ff_cold | +0.043 | 20 | +0.043 | +0.006 | +0.002 | 0 |
+| ff_hot | +0.066 | 27 | +0.040 | +0.066 | -0.001 | 1 |
+
+Positive numbers are crossings later than the dwell's. Two kinds of step miss. The first swaps all seven slices (code 20, and code 27 in the other direction), and misses at four corners. The second swaps a single slice (code 28) and misses only at ss_hot. Both show only where the measured crossing falls in the first 100 to 160 ps of the measured period, that is, about one period after the step, which is the case for positions 17 to 25. The same steps in quadrants (0, 0) and (0, 1) cross later in the period and agree within 0.01 LSB.
+
+Within the dwell the error of code 28 at ss_hot falls from 0.079 LSB at the crossing 510 ps after the step to 0.001 LSB one period later. At the adder output the same crossing is 0.049 LSB off, so the buffer adds the rest. Waveforms of the step show where the error comes from. The swapped slice moves its current within about 200 ps, but its pair sources swing by 0.6 V, and the new pair's source is lifted to 1.44 V by the switch gate before the tail pulls it down. The clock lines take the resulting gate charge through the selector's resistance and recover with its own time constant of about 90 ps. A single slice kicks them by about 12 mV, and a swap of all seven by 45 mV.
+
+### Screening at ss_hot
+
+Each variant below is a copy of the schematic netlist of commit 6faf7a7 with one change, compared between two and four periods in the nominal form at ss_hot. Four periods agreed with the 20 ns dwell within 0.0045 LSB for the design as drawn, at tt and ss_hot. The ideal elements in some variants serve the screening only.
+
+| Variant | Code 20 (LSB) | Code 27 (LSB) | Code 28 (LSB) | Largest |
+|---|---|---|---|---|
+| design as drawn | +0.108 | +0.072 | +0.080 | +0.108 at 20 |
+| one switch driver for each slice | +0.077 | +0.043 | +0.083 | +0.083 at 28 |
+| switch drivers and their inverters four times as wide | +0.085 | +0.056 | +0.072 | +0.085 at 20 |
+| the wide drivers, with a pass gate that puts both switch gates two stages behind sel | +0.079 | -0.198 | +0.063 | -0.198 at 27 |
+| one switch driver for each slice, twice as wide | +0.081 | +0.041 | +0.074 | +0.081 at 20 |
+| hold PMOS 4/0.13 um | +0.141 | -0.036 | +0.067 | +0.141 at 20 |
+| the wide drivers, with hold PMOS 1/0.13 um | +0.066 | +0.092 | +0.082 | +0.092 at 27 |
+| hold PMOS sources on an ideal 1.0 V | +0.057 | +0.222 | +0.094 | +0.222 at 27 |
+| hold PMOS sources on an ideal 0.8 V | +0.004 | +0.287 | +0.096 | +0.287 at 27 |
+| the wide drivers with the pass gate, and the hold PMOS sources on an ideal 1.0 V | +0.041 | -0.004 | +0.087 | +0.087 at 28 |
+| selector PMOS 160/0.13 um and an ideal 1 ohm for each rppd (DNL 0.53 LSB, step-like law) | +0.060 | -0.002 | +0.001 | -0.907 at 17 |
+| an ideal 1 ohm for each selector rppd and an ideal 100 fF between the lines of each clock (DNL 0.33 LSB) | +0.087 | +0.091 | +0.058 | +0.091 at 27 |
+| the same with selector PMOS 32/0.13 um (DNL 0.43 LSB) | +0.069 | -0.065 | +0.001 | +0.069 at 20 |
+| selector PMOS 64/0.13 um, an ideal 1 ohm for each rppd and 250 fF between the lines (DNL 0.45 LSB) | +0.064 | -0.081 | -0.000 | -0.081 at 27 |
+
+Stronger or balanced switch drivers, a driver for each slice and other hold widths move the seven-slice steps by up to 0.03 LSB and leave the single-slice step at 0.06 to 0.09 LSB. A lower hold level fixes the 3 to 4 step but makes the 4 to 3 step worse. Only a clock line of low common-mode impedance removes the single-slice error. Selector PMOS of four times the width without the series resistor, with a capacitor between the two lines of each clock to keep the differential time constant, brought code 28 to 0.001 LSB, but the seven-slice steps stayed at 0.064 to 0.081 LSB and the DNL rose to 0.45 LSB, because the law turned step-like.
+
+### Outcome
+
+No change that this study found brings every code of the two-period form within 0.05 LSB at ss_hot, so the CI form keeps three periods a code in index order. Two changes together are the lead. Steering by a thermometer code, one slice for each position step, turns the seven-slice swap into a single-slice one. Clock lines of low common-mode impedance, with the shaping set by a differential capacitance, then remove the single-slice error. Both change the adder and the selector, and with them the adder layout, the select-driver load and the load on the divider. The design review records this as finding R47.
+
 ## Two-period windows, at commit 3717587
 
 The CI form of the phase bench gives each code one settling period and one measured period. This run checks it against a bench that dwells 20 ns on every code and measures the last period, at ss_cold, on the schematic of the whole interpolator at commit 3717587. The fujphasesizer architecture, section Bias nets, asks for agreement within 0.05 LSB.
