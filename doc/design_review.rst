@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator. R36 to R40 come from a review of the whole-interpolator schematic, with runs of the CI form against a 20 ns dwell, a circuit review and runs of the block with the extracted adder in place of its schematic (the mixed view). R41 to R44 come from a review of the changed plan that followed, worked through by reading and arithmetic, and R45 and R46 from a cost study on the mixed view.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator. R36 to R40 come from a review of the whole-interpolator schematic, with runs of the CI form against a 20 ns dwell, a circuit review and runs of the block with the extracted adder in place of its schematic (the mixed view). R41 to R44 come from a review of the changed plan that followed, worked through by reading and arithmetic, and R45 and R46 from a cost study on the mixed view. R47 comes from the runs of one-position steps in two-period windows against a 20 ns dwell.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R33
      - One settling period is not enough after the largest steps of the CI order, for codes whose crossing falls early in the measured period. After a step of all seven slices or a selector that switches the active clock line, the error decays with a time constant near 100 ps, but a crossing at the start of the measured period comes only one period after the step. At ss_cold the CI form differs from a 20 ns dwell by up to 0.13 LSB (code 16), and at ss_hot code 16 is 0.83 LSB away from an 8-period window, which makes the CI form miss DNL (0.555 LSB) and corner_pair (0.957 LSB) there. Every code has settled one period later. The settling bench of the adder never saw this, because its quadrant-0 crossings fall late in the period.
      - breaks dnl and corner_pair at ss_hot, and the dwell check of R16
-     - The phase bench now gives each code three periods (R36), so the rows measure settled phase and pass at ss_hot. The design itself still needs more than one period, and on the mixed view code 28 is 2.5 to 3.0 LSB away one period after the 3 to 4 step. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources and adder pair degeneration are the leads.
-     - runs/settling.md, phase.settle_lsb at each corner, and the work item on select drivers and headroom, which asks for one-period settling.
+     - The phase bench now gives each code three periods (R36), so the rows measure settled phase and pass at ss_hot. The design itself still needs more than one period, and on the mixed view code 28 is 2.5 to 3.0 LSB away one period after the 3 to 4 step. Faster selectors shorten the recovery but make the law step-like, and selector PMOS of 16/0.13 um are the compromise chosen. A lower hold level for the off pair sources helped one direction of the seven-slice step and hurt the other, and R47 carries the remaining work.
+     - runs/settling.md, phase.settle_lsb at each corner, and the one-position steps of R47.
      - closed for the bench, open for the design
    * - R34
      - The overlap capacitance of the off clock pairs couples the unused clock into the adder outputs. With seven off pairs on the unused line, the two codes of a corner pair differed by 0.25 LSB on the schematic at tt even when fully settled, and by 0.33 LSB in the CI form.
@@ -290,4 +290,10 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - breaks the 60-minute CI limit on 2 cores
      - In order: labels and a Newton operating point (done), the settled form at the cheapest accurate settings (done), a design that settles within one period, a layout with fewer supply pieces and shielded signal tracks, the spec faults measured for their corners, and the shorter adder settling bench (done).
      - runs/bench-cost.md after each step.
+     - open
+   * - R47
+     - One-position steps do not settle within one period. In nominal order with two periods a code, the schematic missed the 20 ns dwell by 0.053 to 0.106 LSB at four corners, at the steps where all seven slices swap (codes 20 and 27), and at ss_hot also at single-slice steps (code 28, 0.077 LSB). The error shows where the measured crossing comes about one period after the step. Each swapped slice kicks the clock lines through its pair gates, by about 12 mV for one slice and 45 mV for seven, and the lines recover through the selector's resistance with its 90 ps time constant.
+     - keeps the CI form at three periods a code, a third dearer than two
+     - None yet. Driver strength, a driver for each slice, the hold width and the hold level moved the seven-slice steps by up to 0.03 LSB in either direction and left the single-slice step at 0.06 to 0.09 LSB at ss_hot. Clock lines of low common-mode impedance removed the single-slice error but left the seven-slice steps and made the law step-like. The lead is thermometer steering, one slice for each position step, with clock lines whose shaping comes from a differential capacitance.
+     - runs/settling.md, one-position steps in two-period windows, at the five corners and the screening at ss_hot.
      - open
