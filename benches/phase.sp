@@ -71,7 +71,7 @@ vqn_wire q_n_source q_n 0
 .nodeset v(xdut.clk1_p)=0.9 v(xdut.clk1_n)=1.2 v(xdut.clk2_p)=0.9 v(xdut.clk2_n)=1.2
 .nodeset v(xdut.adder_p)=0.83 v(xdut.adder_n)=1.2 v(xdut.stage1_p)=0.7 v(xdut.stage1_n)=1.2
 .nodeset v(out_p)=0.67 v(out_n)=1.2
-.nodeset v(xdut.straight3)=1.2 v(xdut.cross3)=0 v(xdut.straight4)=1.2 v(xdut.cross4)=0
+.nodeset v(xdut.straight3_pgate)=0 v(xdut.straight3_ngate)=1.2 v(xdut.cross3_pgate)=1.2 v(xdut.cross3_ngate)=0 v(xdut.straight4_pgate)=0 v(xdut.straight4_ngate)=1.2 v(xdut.cross4_pgate)=1.2 v(xdut.cross4_ngate)=0
 
 * Start the slices of an extracted adder near their operating point, because from 0 V Newton
 * fails there. Start both pair sources at the level of the on pair, which converged at index 0

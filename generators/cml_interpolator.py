@@ -29,34 +29,63 @@ def capacitor(record):
 
 
 def selector_modules(sizing):
-    """The select driver and the passive quadrant selector."""
+    """The break-before-make select driver and the passive quadrant selector."""
     selector = sizing["selector"]
     pmos_size, nmos_size = mos(selector["pmos"]), mos(selector["nmos"])
     inverter_pmos, inverter_nmos = mos(selector["inverter_pmos"]), mos(selector["inverter_nmos"])
+    nor_pmos, nor_nmos = mos(selector["nor_pmos"]), mos(selector["nor_nmos"])
+    pgate_pmos, pgate_nmos = mos(selector["pgate_driver_pmos"]), mos(selector["pgate_driver_nmos"])
+    ngate_pmos, ngate_nmos = mos(selector["ngate_driver_pmos"]), mos(selector["ngate_driver_nmos"])
     resistor_size = resistor(selector["resistor"])
 
-    # Select driver, straight high for sel low and cross its complement
+    # Select driver, the straight path on for sel low and the cross path for sel high
+    # Each path's enable is a NOR of its select level and the other path's NMOS gate. That gate is
+    # the last of its path to turn off, so a path turns on only once the other is fully off.
     @h.module
     class cml_select_driver:
-        sel, straight, cross, VDD, VSS = h.Ports(5)
-        mp1 = LV_PMOS(inverter_pmos)(d=straight, g=sel, s=VDD, b=VDD)
-        mn1 = LV_NMOS(inverter_nmos)(d=straight, g=sel, s=VSS, b=VSS)
-        mp2 = LV_PMOS(inverter_pmos)(d=cross, g=straight, s=VDD, b=VDD)
-        mn2 = LV_NMOS(inverter_nmos)(d=cross, g=straight, s=VSS, b=VSS)
+        sel, straight_pgate, straight_ngate, cross_pgate, cross_ngate, VDD, VSS = h.Ports(7)
+        sel_bar, straight_enable, cross_enable, straight_pull, cross_pull = h.Signals(5)
+
+        # Select complement
+        mpinv = LV_PMOS(inverter_pmos)(d=sel_bar, g=sel, s=VDD, b=VDD)
+        mninv = LV_NMOS(inverter_nmos)(d=sel_bar, g=sel, s=VSS, b=VSS)
+
+        # Interlock, straight enable high for sel low once the cross path is off
+        mpsa = LV_PMOS(nor_pmos)(d=straight_pull, g=sel, s=VDD, b=VDD)
+        mpsb = LV_PMOS(nor_pmos)(d=straight_enable, g=cross_ngate, s=straight_pull, b=VDD)
+        mnsa = LV_NMOS(nor_nmos)(d=straight_enable, g=sel, s=VSS, b=VSS)
+        mnsb = LV_NMOS(nor_nmos)(d=straight_enable, g=cross_ngate, s=VSS, b=VSS)
+
+        # Interlock, cross enable high for sel high once the straight path is off
+        mpca = LV_PMOS(nor_pmos)(d=cross_pull, g=sel_bar, s=VDD, b=VDD)
+        mpcb = LV_PMOS(nor_pmos)(d=cross_enable, g=straight_ngate, s=cross_pull, b=VDD)
+        mnca = LV_NMOS(nor_nmos)(d=cross_enable, g=sel_bar, s=VSS, b=VSS)
+        mncb = LV_NMOS(nor_nmos)(d=cross_enable, g=straight_ngate, s=VSS, b=VSS)
+
+        # Gate drivers, the PMOS gate from the enable and the NMOS gate after it
+        mpsp = LV_PMOS(pgate_pmos)(d=straight_pgate, g=straight_enable, s=VDD, b=VDD)
+        mnsp = LV_NMOS(pgate_nmos)(d=straight_pgate, g=straight_enable, s=VSS, b=VSS)
+        mpsn = LV_PMOS(ngate_pmos)(d=straight_ngate, g=straight_pgate, s=VDD, b=VDD)
+        mnsn = LV_NMOS(ngate_nmos)(d=straight_ngate, g=straight_pgate, s=VSS, b=VSS)
+        mpcp = LV_PMOS(pgate_pmos)(d=cross_pgate, g=cross_enable, s=VDD, b=VDD)
+        mncp = LV_NMOS(pgate_nmos)(d=cross_pgate, g=cross_enable, s=VSS, b=VSS)
+        mpcn = LV_PMOS(ngate_pmos)(d=cross_ngate, g=cross_pgate, s=VDD, b=VDD)
+        mncn = LV_NMOS(ngate_nmos)(d=cross_ngate, g=cross_pgate, s=VSS, b=VSS)
 
     # Crossbar of transmission gates with a shaping resistor in each output line
+    # Each path has a PMOS gate net (low for on) and an NMOS gate net (high for on) of its own
     @h.module
     class cml_selector:
-        in_p, in_n, out_p, out_n, straight, cross, VDD, VSS = h.Ports(8)
+        in_p, in_n, out_p, out_n, straight_pgate, straight_ngate, cross_pgate, cross_ngate, VDD, VSS = h.Ports(10)
         mid_p, mid_n = h.Signals(2)
-        mpsp = LV_PMOS(pmos_size)(d=mid_p, g=cross, s=in_p, b=VDD)
-        mnsp = LV_NMOS(nmos_size)(d=mid_p, g=straight, s=in_p, b=VSS)
-        mpsn = LV_PMOS(pmos_size)(d=mid_n, g=cross, s=in_n, b=VDD)
-        mnsn = LV_NMOS(nmos_size)(d=mid_n, g=straight, s=in_n, b=VSS)
-        mpcp = LV_PMOS(pmos_size)(d=mid_p, g=straight, s=in_n, b=VDD)
-        mncp = LV_NMOS(nmos_size)(d=mid_p, g=cross, s=in_n, b=VSS)
-        mpcn = LV_PMOS(pmos_size)(d=mid_n, g=straight, s=in_p, b=VDD)
-        mncn = LV_NMOS(nmos_size)(d=mid_n, g=cross, s=in_p, b=VSS)
+        mpsp = LV_PMOS(pmos_size)(d=mid_p, g=straight_pgate, s=in_p, b=VDD)
+        mnsp = LV_NMOS(nmos_size)(d=mid_p, g=straight_ngate, s=in_p, b=VSS)
+        mpsn = LV_PMOS(pmos_size)(d=mid_n, g=straight_pgate, s=in_n, b=VDD)
+        mnsn = LV_NMOS(nmos_size)(d=mid_n, g=straight_ngate, s=in_n, b=VSS)
+        mpcp = LV_PMOS(pmos_size)(d=mid_p, g=cross_pgate, s=in_n, b=VDD)
+        mncp = LV_NMOS(nmos_size)(d=mid_p, g=cross_ngate, s=in_n, b=VSS)
+        mpcn = LV_PMOS(pmos_size)(d=mid_n, g=cross_pgate, s=in_p, b=VDD)
+        mncn = LV_NMOS(nmos_size)(d=mid_n, g=cross_ngate, s=in_p, b=VSS)
         rp = RPPD(resistor_size)(p=mid_p, n=out_p, b=VSS)
         rn = RPPD(resistor_size)(p=mid_n, n=out_n, b=VSS)
 
@@ -150,24 +179,22 @@ def build(sizing):
     top = h.Module(name="cml_interpolator")
     for name in PORTS:
         setattr(top, name, h.Port(name=name))
-    for name in ("clk1_p", "clk1_n", "clk2_p", "clk2_n", "straight3", "cross3", "straight4", "cross4",
-                 "vcas", "vbuf", "adder_p", "adder_n", "stage1_p", "stage1_n"):
+    for name in ("clk1_p", "clk1_n", "clk2_p", "clk2_n", "vcas", "vbuf", "adder_p", "adder_n", "stage1_p", "stage1_n"):
         top.add(h.Signal(name=name))
 
     # Quadrant selectors
-    # Selector A passes I to clk1 for sel3 low and Ibar for sel3 high, selector B Q or Qbar by sel4
-    top.add(cml_select_driver()(sel=top.sel3, straight=top.straight3, cross=top.cross3, VDD=top.VDD, VSS=top.VSS), name="drive3")
-    top.add(cml_select_driver()(sel=top.sel4, straight=top.straight4, cross=top.cross4, VDD=top.VDD, VSS=top.VSS), name="drive4")
-    top.add(
-        cml_selector()(in_p=top.i_p, in_n=top.i_n, out_p=top.clk1_p, out_n=top.clk1_n,
-                       straight=top.straight3, cross=top.cross3, VDD=top.VDD, VSS=top.VSS),
-        name="sela",
-    )
-    top.add(
-        cml_selector()(in_p=top.q_p, in_n=top.q_n, out_p=top.clk2_p, out_n=top.clk2_n,
-                       straight=top.straight4, cross=top.cross4, VDD=top.VDD, VSS=top.VSS),
-        name="selb",
-    )
+    # Selector A passes I to clk1 for sel3 low and Ibar for sel3 high, selector B Q or Qbar by sel4.
+    # Name the four gate nets of each selector at the top level, path first, then select bit and gate.
+    for bit, name, inputs, outputs in ((3, "sela", ("i_p", "i_n"), ("clk1_p", "clk1_n")),
+                                       (4, "selb", ("q_p", "q_n"), ("clk2_p", "clk2_n"))):
+        gates = {f"{path}_{gate}": top.add(h.Signal(name=f"{path}{bit}_{gate}"))
+                 for path in ("straight", "cross") for gate in ("pgate", "ngate")}
+        top.add(cml_select_driver()(sel=top.get(f"sel{bit}"), **gates, VDD=top.VDD, VSS=top.VSS), name=f"drive{bit}")
+        top.add(
+            cml_selector()(in_p=top.get(inputs[0]), in_n=top.get(inputs[1]), out_p=top.get(outputs[0]),
+                           out_n=top.get(outputs[1]), **gates, VDD=top.VDD, VSS=top.VSS),
+            name=name,
+        )
 
     # Weighted adder
     top.add(

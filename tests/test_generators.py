@@ -168,14 +168,57 @@ def test_selectors_pass_straight_for_low_select(interpolator_netlist):
     print("generators: straight gates on in_p to out_p, crossed gates on in_n to out_p")
 
     # Check drain, gate and source of each transmission gate
-    assert cards["xmpsp"][1:4] == ["mid_p", "cross", "in_p"]
-    assert cards["xmnsp"][1:4] == ["mid_p", "straight", "in_p"]
-    assert cards["xmpcp"][1:4] == ["mid_p", "straight", "in_n"]
-    assert cards["xmncp"][1:4] == ["mid_p", "cross", "in_n"]
+    assert cards["xmpsp"][1:4] == ["mid_p", "straight_pgate", "in_p"]
+    assert cards["xmnsp"][1:4] == ["mid_p", "straight_ngate", "in_p"]
+    assert cards["xmpcp"][1:4] == ["mid_p", "cross_pgate", "in_n"]
+    assert cards["xmncp"][1:4] == ["mid_p", "cross_ngate", "in_n"]
+    assert cards["xmpcn"][1:4] == ["mid_n", "cross_pgate", "in_p"]
     assert cards["xrp"][1:3] == ["mid_p", "out_p"]
-    drivers = {card[0]: card for card in instances(interpolator_netlist, "cml_select_driver")}
-    assert drivers["xmn1"][1:3] == ["straight", "sel"]
-    assert drivers["xmn2"][1:3] == ["cross", "straight"]
+
+
+def test_no_selector_gate_net_drives_both_paths(interpolator_netlist):
+    cards = instances(interpolator_netlist, "cml_selector")
+    print("generators: four gate nets per selector, each on one path and one device kind")
+    gates = {}
+    for card in cards:
+        if model_of(card) in ("sg13_lv_pmos", "sg13_lv_nmos"):
+            path = "straight" if card[3] == ("in_p" if card[1] == "mid_p" else "in_n") else "cross"
+            gates.setdefault(card[2], set()).add((path, model_of(card)))
+    assert gates == {
+        "straight_pgate": {("straight", "sg13_lv_pmos")},
+        "straight_ngate": {("straight", "sg13_lv_nmos")},
+        "cross_pgate": {("cross", "sg13_lv_pmos")},
+        "cross_ngate": {("cross", "sg13_lv_nmos")},
+    }
+
+
+def test_select_driver_interlock(interpolator_netlist):
+    cards = {card[0]: card for card in instances(interpolator_netlist, "cml_select_driver")}
+    print("generators: each path enabled by a NOR of its select level and the other path's NMOS gate")
+
+    # Check each NOR: series PMOS from VDD, parallel NMOS to VSS
+    for path, select, other in (("straight", "sel", "cross"), ("cross", "sel_bar", "straight")):
+        enable, pull = f"{path}_enable", f"{path}_pull"
+        letter = path[0]
+        assert cards[f"xmp{letter}a"][1:4] == [pull, select, "VDD"]
+        assert cards[f"xmp{letter}b"][1:4] == [enable, f"{other}_ngate", pull]
+        assert cards[f"xmn{letter}a"][1:4] == [enable, select, "VSS"]
+        assert cards[f"xmn{letter}b"][1:4] == [enable, f"{other}_ngate", "VSS"]
+
+        # Check that the PMOS gate follows the enable and the NMOS gate the PMOS gate
+        assert cards[f"xmp{letter}p"][1:3] == [f"{path}_pgate", enable]
+        assert cards[f"xmn{letter}p"][1:3] == [f"{path}_pgate", enable]
+        assert cards[f"xmp{letter}n"][1:3] == [f"{path}_ngate", f"{path}_pgate"]
+        assert cards[f"xmn{letter}n"][1:3] == [f"{path}_ngate", f"{path}_pgate"]
+    assert cards["xmninv"][1:3] == ["sel_bar", "sel"]
+
+
+def test_select_gate_nets_at_the_top(interpolator_netlist):
+    cards = {card[0]: card for card in instances(interpolator_netlist, "cml_interpolator")}
+    for bit, selector in ((3, "xsela"), (4, "xselb")):
+        gates = [f"{path}{bit}_{gate}" for path in ("straight", "cross") for gate in ("pgate", "ngate")]
+        assert cards[f"xdrive{bit}"][1:6] == [f"sel{bit}"] + gates
+        assert cards[selector][5:9] == gates
 
 
 def test_neutraliser_crosses_the_pairs(interpolator_netlist):

@@ -75,8 +75,17 @@ class Targets:
     selector_nmos_w_um: float = 1.0
     selector_resistor_ohm: float = 200.0
     selector_resistor_width_um: float = 1.0
-    select_inverter_pmos_w_um: float = 2.0
-    select_inverter_nmos_w_um: float = 1.0
+    # Break-before-make select drivers
+    # Keep the interlock small, because every edge of a gate net couples into the clock lines
+    # through the selector devices. The PMOS gate drivers carry the 16 um gates of two devices.
+    select_inverter_pmos_w_um: float = 1.0
+    select_inverter_nmos_w_um: float = 0.5
+    select_nor_pmos_w_um: float = 1.0
+    select_nor_nmos_w_um: float = 0.5
+    select_pgate_driver_pmos_w_um: float = 2.0
+    select_pgate_driver_nmos_w_um: float = 1.0
+    select_ngate_driver_pmos_w_um: float = 1.0
+    select_ngate_driver_nmos_w_um: float = 0.5
 
     # Output buffer
     buffer_stage1_current_ua: float = 420.0
@@ -241,6 +250,12 @@ def selector_sizing(targets):
         },
         "selector.inverter_pmos": device(targets.select_inverter_pmos_w_um, MOS_MIN_L_UM, 1),
         "selector.inverter_nmos": device(targets.select_inverter_nmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.nor_pmos": device(targets.select_nor_pmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.nor_nmos": device(targets.select_nor_nmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.pgate_driver_pmos": device(targets.select_pgate_driver_pmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.pgate_driver_nmos": device(targets.select_pgate_driver_nmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.ngate_driver_pmos": device(targets.select_ngate_driver_pmos_w_um, MOS_MIN_L_UM, 1),
+        "selector.ngate_driver_nmos": device(targets.select_ngate_driver_nmos_w_um, MOS_MIN_L_UM, 1),
     }
 
 
@@ -356,6 +371,8 @@ MOS_TABLES = [
     "adder.tail", "adder.cascode", "adder.pair",
     "adder.switch", "adder.hold", "adder.driver_pmos", "adder.driver_nmos", "adder.inverter_pmos", "adder.inverter_nmos",
     "neutraliser", "selector.pmos", "selector.nmos", "selector.inverter_pmos", "selector.inverter_nmos",
+    "selector.nor_pmos", "selector.nor_nmos", "selector.pgate_driver_pmos", "selector.pgate_driver_nmos",
+    "selector.ngate_driver_pmos", "selector.ngate_driver_nmos",
     "buffer.stage1.pair", "buffer.stage1.tail", "buffer.stage2.pair", "buffer.stage2.tail",
     "bias.tail_replica", "bias.cascode_replica", "bias.mirror", "bias.mirror_cascode", "bias.startup", "bias.pmos_diode", "bias.pmos_vcas",
     "bias.pmos_vbuf", "bias.vcas_diode", "bias.vbuf_diode",
