@@ -78,14 +78,17 @@ class Targets:
     # Break-before-make select drivers
     # Keep the interlock small, because every edge of a gate net couples into the clock lines
     # through the selector devices. The PMOS gate drivers carry the 16 um gates of two devices.
+    # The clock lines float between the break and the make, so size the chain to make within about
+    # 300 ps of a select edge at ss_cold. With 2/1 um gate drivers the new path came on 100 ps
+    # later, and index 16 of the phase bench lost an output cycle there behind 750 ohm.
     select_inverter_pmos_w_um: float = 1.0
     select_inverter_nmos_w_um: float = 0.5
-    select_nor_pmos_w_um: float = 1.0
-    select_nor_nmos_w_um: float = 0.5
-    select_pgate_driver_pmos_w_um: float = 2.0
-    select_pgate_driver_nmos_w_um: float = 1.0
-    select_ngate_driver_pmos_w_um: float = 1.0
-    select_ngate_driver_nmos_w_um: float = 0.5
+    select_nor_pmos_w_um: float = 1.5
+    select_nor_nmos_w_um: float = 0.75
+    select_pgate_driver_pmos_w_um: float = 3.0
+    select_pgate_driver_nmos_w_um: float = 1.5
+    select_ngate_driver_pmos_w_um: float = 2.0
+    select_ngate_driver_nmos_w_um: float = 1.0
 
     # Output buffer
     buffer_stage1_current_ua: float = 420.0
