@@ -5,7 +5,7 @@
 .param iref=50u
 
 * Timing: settle, then four select edges, one window each
-* Step sel3 up and down, then sel4 up and down. Each window is four times the settling time of the
+* Step sel3 up and down, then sel4 up and down. Each window lasts about seven time constants of the
 * pins behind 750 ohm, so every edge starts from rest.
 .param settle=2n
 .param window=2n
@@ -75,7 +75,11 @@ let tstop = settle + 4*window
 tran 1p $&tstop 0 $&maxstep
 
 * Name the waveforms of the post script
-* The gate nets of each path, the current that each input source delivers, and the pin differentials
+* The post script reads the gap of each edge from the gate nets of the two paths. It takes the peak
+* input current as the largest |current| of either source of the switching pair within the window,
+* and the charge as the trapezoidal integral of the current that the pair's source at vdd delivers,
+* from the select edge to the end of the window, less the mean current of the quarter window before
+* the edge.
 let straight3_pgate = v(xdut.straight3_pgate)
 let straight3_ngate = v(xdut.straight3_ngate)
 let cross3_pgate = v(xdut.cross3_pgate)

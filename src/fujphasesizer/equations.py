@@ -78,9 +78,10 @@ class Targets:
     # Break-before-make select drivers
     # Keep the interlock small, because every edge of a gate net couples into the clock lines
     # through the selector devices. The PMOS gate drivers carry the 16 um gates of two devices.
-    # The clock lines float between the break and the make, so size the chain to make within about
-    # 300 ps of a select edge at ss_cold. With 2/1 um gate drivers the new path came on 100 ps
-    # later, and index 16 of the phase bench lost an output cycle there behind 750 ohm.
+    # The clock lines float between the break and the make, so size the chain to start the make
+    # within about 370 ps of a select edge at ss_cold. With 2/1 um gate drivers and a 1/0.5 um
+    # interlock it started 60 ps later, and index 16 of the phase bench lost an output cycle there
+    # behind 750 ohm.
     select_inverter_pmos_w_um: float = 1.0
     select_inverter_nmos_w_um: float = 0.5
     select_nor_pmos_w_um: float = 1.5
