@@ -9,7 +9,7 @@ The block follows the adder with the parts that the fujphasesizer architecture, 
 | Part | Devices |
 |---|---|
 | Quadrant selector, one for I and one for Q | four transmission gates, PMOS 16/0.13 um in 8 fingers and NMOS 1/0.13 um, and one rppd of 200 ohm (1 by 0.5 um) in each output line |
-| Select driver, one for sel3 and one for sel4 | two inverters, PMOS 2/0.13 um and NMOS 1/0.13 um |
+| Select driver, one for sel3 and one for sel4 | two inverters, PMOS 2/0.13 um and NMOS 1/0.13 um, in the runs A to H (section Quadrant select drivers gives the interlock that replaced them) |
 | Weighted adder | cml_adder as signed off, with its decaps of 1.06 pF on vtail and 2.7 pF on vcas at the low corner |
 | Neutraliser | four NMOS of 57.4/0.26 um in 14 fingers, one per clock net, gate on the clock, drain on the opposite adder output, source on VDD |
 | Output buffer stage 1 | pair 24/0.13 um, loads 1.2 kohm, tail 60/0.5 um at 420 uA |
@@ -136,6 +136,136 @@ The first whole-block runs at tt, on copies of the deck with the netlist edited,
 | PMOS 12 um, rppd 100 ohm, neutraliser | 0.378 | 0.431 | 0.012 | 0.371 | 0.426 | 0.008 | 0.111, 24 |
 
 Without the neutraliser the off clock pairs couple the unused clock into the outputs, and even settled the two codes of a corner pair differ by 0.25 LSB (finding R34). Faster selectors settle sooner after a step but make the law step-like, so the settled DNL and INL rise. The committed size is the fastest selector that keeps the CI DNL near its settled value at tt. At ss_hot the same design still leaves code 16 unsettled (finding R33).
+
+## Quadrant select drivers
+
+Each select driver now breaks before it makes. It turns the select bit into two enables with a cross-coupled pair of NOR gates, one enable per path of the selector, and each enable drives that path's PMOS-gate net through an inverter and its NMOS-gate net through a second inverter after it. The NMOS-gate net is the last of a path to turn off, so each NOR takes the other path's NMOS-gate net as its second input, and a path turns on only once the other is fully off. The driver before this change (commit a1cdb6e) drove both paths from one inverter pair, which shared each net between the PMOS of one path and the NMOS of the other and shorted I to Ibar through two 16 um PMOS at every rising select edge (finding R39 of the design review).
+
+The four gate nets of each selector are nets of cml_interpolator, so that the layout can label them.
+
+| Net | Drives | On level |
+|---|---|---|
+| straight3_pgate, straight4_pgate | PMOS of the straight path, in_p to out_p and in_n to out_n | VSS |
+| straight3_ngate, straight4_ngate | NMOS of the straight path | VDD |
+| cross3_pgate, cross4_pgate | PMOS of the cross path, in_n to out_p and in_p to out_n | VSS |
+| cross3_ngate, cross4_ngate | NMOS of the cross path | VDD |
+
+| Device, all at L = 0.13 um | PMOS (um) | NMOS (um) |
+|---|---|---|
+| Select inverter | 1 | 0.5 |
+| NOR of the interlock, two per driver | 1.5, two in series | 0.75, two in parallel |
+| PMOS-gate driver, one per path | 3 | 1.5 |
+| NMOS-gate driver, one per path | 2 | 1 |
+
+### Runs
+
+| Run | Tree | Command |
+|---|---|---|
+| I | a1cdb6e, with a copy of benches/select_step.sp whose gate waveforms name the two select nets of that commit (the straight path's PMOS gate is cross3, its NMOS gate straight3, and the reverse for the cross path) | `signoff sim signoff/cml_interpolator.toml select_step --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at rsource=0,750 -j 2` |
+| J | 1a4c873 | the command of run I |
+| K | a1cdb6e | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at rsource=750 -j 2` |
+| L | 1a4c873 | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold --at rsource=750 -j 2`, then the same at ss_hot, ff_cold and ff_hot |
+| M | a1cdb6e and 1a4c873 | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` |
+| N | a1cdb6e and 1a4c873 | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at nominal=1 --at rsource=750 -j 2` |
+
+The history variants that the phase runs start were stopped, because no history figure was wanted.
+
+### Select-step bench
+
+The bench benches/select_step.sp holds every input static, with i_p and q_p at vdd and i_n and q_n at vdd - 0.3 V, and holds code 4 on sel0 to sel2, which puts four slices on clk1 and three on clk2. Both selectors then carry weight, so each input pair drives the on-pair gate load that a quadrant change meets in use. The bench steps sel3 up and down and then sel4 up and down, each edge with a 2 ns window. The parameter rsource puts each input behind a resistor, a stand-in for the divider's output.
+
+benches/select_step_post.py reads these figures for each edge:
+
+| Figure | Meaning |
+|---|---|
+| gap_EDGE_ps | time at which the first gate of the new path leaves its off rail by 10 % of vdd, less the time from which every gate of the old path stays within 10 % of vdd of its off rail; negative is an overlap |
+| peak_EDGE_ma | largest current of either source of the switching pair within the window |
+| charge_EDGE_fc | trapezoidal integral of the current that the pair's source at vdd delivers, from the select edge to the end of the window, less the mean current of the quarter window before the edge |
+| pins_min_EDGE_mv | least differential voltage at the switching pair's pins within the window |
+| gap_ps | least gap of the four edges, which the row select_gap holds at 0 ps or more at every corner |
+
+The row select_gap is judged on the schematic until the interpolator is laid out, and an overlap at any corner fails its schematic item with the corner named.
+
+In run J one corner cost 8.0 to 8.4 s of CPU for 5033 time points, on a machine shared with other runs, so the row adds about 41 s of CPU to a sign-off run.
+
+### Gap between the select gate edges
+
+Run J gives these gaps in ps with ideal sources. Behind 750 ohm every gap is within 2 ps of its ideal-source value.
+
+| Corner | sel3 up | sel3 down | sel4 up | sel4 down | Least, 750 ohm | Least before, run I |
+|---|---|---|---|---|---|---|
+| tt | 78.6 | 78.5 | 78.6 | 78.5 | 76.6 | -278.7 |
+| ss_cold | 98.5 | 98.3 | 98.5 | 98.3 | 96.6 | -310.3 |
+| ss_hot | 96.2 | 96.1 | 96.2 | 96.1 | 94.2 | -349.1 |
+| ff_cold | 61.0 | 61.0 | 61.0 | 61.0 | 59.1 | -229.2 |
+| ff_hot | 57.1 | 57.1 | 57.1 | 57.1 | 55.2 | -259.2 |
+
+With ideal sources the old path is off 166 to 292 ps after the select edge, the new path leaves its off rail 227 to 388 ps after it, and its PMOS gates are within 10 % of VSS after 331 to 543 ps, the falling select edges taking the longer times. Before the change the rising edge overlapped the PMOS of both paths. The falling edge turned the old PMOS off first, but by the bench's measure it still overlapped, because each net was the PMOS gate of one path and the NMOS gate of the other.
+
+### Input current and charge
+
+The table gives the largest peak current and the largest charge over the four edges. Before the change the rising edges set both, and the falling edges drew 0.45 to 0.68 mA and 48 to 53 fC with ideal sources.
+
+| Corner | Before, ideal (mA, fC) | After, ideal (mA, fC) | Before, 750 ohm (mA, fC) | After, 750 ohm (mA, fC) |
+|---|---|---|---|---|
+| tt | 1.345, 160.6 | 0.612, 51.0 | 0.216, 53.9 | 0.223, 54.4 |
+| ss_cold | 1.176, 138.5 | 0.565, 50.1 | 0.209, 53.0 | 0.214, 53.3 |
+| ss_hot | 1.049, 157.4 | 0.492, 50.7 | 0.195, 54.0 | 0.203, 53.3 |
+| ff_cold | 1.749, 173.8 | 0.746, 51.9 | 0.234, 55.5 | 0.241, 56.0 |
+| ff_hot | 1.566, 195.6 | 0.658, 52.7 | 0.217, 55.4 | 0.228, 55.9 |
+
+After the change the charge is what the clock lines of the selector and the adder's gates need to swap their levels, 47 to 53 fC at every edge. Behind 750 ohm the resistor limits the current either way. The least differential at the switching pins behind 750 ohm is below.
+
+| Corner | Before (mV) | After (mV) |
+|---|---|---|
+| tt | 9 | -8 |
+| ss_cold | 17 | 2 |
+| ss_hot | 37 | 18 |
+| ff_cold | -16 | -31 |
+| ff_hot | 4 | -17 |
+
+The pins reverse briefly after the change, because the clock lines, still at the levels of the old path, share their charge with the pins when the new path closes.
+
+### Phase bench behind 750 ohm
+
+Runs K and L give the CI form behind 750 ohm.
+
+| Corner | Tree | DNL (LSB) | INL (LSB) | Corner pair (LSB) | Swing (mVpp) | Supply (mA) | Settle (LSB, code) |
+|---|---|---|---|---|---|---|---|
+| tt | a1cdb6e | 0.2118 | 0.1683 | 0.1092 | 452.3 | 2.1005 | 0.665, 16 |
+| tt | 1a4c873 | 0.2096 | 0.1683 | 0.1036 | 452.3 | 2.1013 | 0.591, 16 |
+| ss_cold | a1cdb6e | 0.1841 | 0.1635 | 0.0515 | 515.2 | 1.9947 | 0.420, 24 |
+| ss_cold | 1a4c873 | 0.2415 | 0.1614 | 0.1641 | 515.2 | 1.9962 | 0.759, 16 |
+| ss_hot | a1cdb6e | 0.1446 | 0.1755 | 0.1786 | 397.0 | 2.0816 | 0.642, 16 |
+| ss_hot | 1a4c873 | 0.3076 | 0.2454 | 0.2615 | 396.9 | 2.0831 | 0.802, 16 |
+| ff_cold | a1cdb6e | 0.2320 | 0.1581 | 0.1999 | 466.8 | 2.1447 | 1.100, 16 |
+| ff_cold | 1a4c873 | 0.2686 | 0.1788 | 0.2733 | 466.8 | 2.1450 | 1.383, 16 |
+| ff_hot | a1cdb6e | 0.2034 | 0.1521 | 0.1238 | 336.1 | 2.2528 | 0.722, 16 |
+| ff_hot | 1a4c873 | 0.2731 | 0.2199 | 0.2643 | 336.1 | 2.2530 | 1.333, 16 |
+
+Every code but index 16 lies within 0.001 LSB of its phase before the change. Index 16 is the one step of the CI order where both selectors switch and all seven slices move onto the clock whose selector switches (index 15 to 16). The clk2 pairs that turn on pull the clock lines' common mode down by up to 140 mV, as they did before the change. Before it, the overlapping paths tied the lines to the inputs at once. After it, the lines float until the make and recover behind 750 ohm from there, so at ss_hot and ff_hot their common mode is still 30 to 75 mV low one period after the edge, against 7 to 9 mV before. Index 16 then moves in its measured period by up to 0.44 LSB against the phase before the change (0.005 LSB at tt), by an amount that depends on where in the input cycle the new path closes, and the corner pair misses 0.25 LSB by up to 0.023 LSB at ss_hot, ff_cold and ff_hot. Gate drivers from 2/1 to 6/3 um were tried, and each size moved the miss between corners without removing it. In the nominal order, where a selector switches only on the clock that carries no weight, run N reads the same figures before and after the change at every corner, within 0.0007 LSB of DNL, INL and corner pair.
+
+| Corner | DNL, nominal, 750 ohm (LSB) | INL (LSB) | Corner pair (LSB) |
+|---|---|---|---|
+| tt | 0.1421 | 0.1777 | 0.0409 |
+| ss_cold | 0.1418 | 0.1738 | 0.0420 |
+| ss_hot | 0.1512 | 0.1836 | 0.0431 |
+| ff_cold | 0.1368 | 0.1675 | 0.0381 |
+| ff_hot | 0.1397 | 0.1591 | 0.0403 |
+
+### Phase bench with ideal sources
+
+Run M gives the CI form of the binding rows after the change. Every figure lies within 0.0062 LSB, 0.02 mV and 0.0002 mA of a1cdb6e, and every row is met.
+
+| Corner | DNL (LSB) | INL (LSB) | Corner pair (LSB) | Swing (mVpp) | Supply (mA) |
+|---|---|---|---|---|---|
+| tt | 0.340 | 0.391 | 0.016 | 538.4 | 2.119 |
+| ss_cold | 0.348 | 0.410 | 0.010 | 559.2 | 2.015 |
+| ss_hot | 0.267 | 0.266 | 0.046 | 547.4 | 2.096 |
+| ff_cold | 0.423 | 0.492 | 0.004 | 518.4 | 2.164 |
+| ff_hot | 0.323 | 0.348 | 0.020 | 487.9 | 2.264 |
+
+The settle figure of index 16 between its second and third period rose at ss_cold from 0.120 to 0.868 LSB, so that code now settles within its window with less to spare.
 
 ## Bench cost
 
