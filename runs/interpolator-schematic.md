@@ -184,7 +184,7 @@ benches/select_step_post.py reads these figures for each edge:
 | pins_min_EDGE_mv | least differential voltage at the switching pair's pins within the window |
 | gap_ps | least gap of the four edges, which the row select_gap holds at 0 ps or more at every corner |
 
-The row select_gap is judged on the schematic until the interpolator is laid out, and an overlap at any corner fails its schematic item with the corner named.
+The row select_gap is a stretch row until the interpolator is laid out, because a row on the interpolator fails on its extracted item before then and the pending list takes no new row. `signoff run` prints its figure at every corner and names the corner of an overlap, but the row gates nothing yet.
 
 In run J one corner cost 8.0 to 8.4 s of CPU for 5033 time points, on a machine shared with other runs, so the row adds about 41 s of CPU to a sign-off run.
 
