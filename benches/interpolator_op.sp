@@ -50,6 +50,20 @@ let margin = 1000 * (@n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[vds] - @n.xdut
 let current = 1e6 * @n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[ids]
 echo "adder_slice2_cascode_margin_mv = $&margin"
 echo "adder_slice2_cascode_current_ua = $&current"
+
+* Margins of the on clock pair, both devices at the crossing, and the drop of the closed switch
+let margin = 1000 * (@n.xdut.xadder.xslice0_0.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice0_0.xm1p.nsg13_lv_nmos[vdss])
+echo "adder_slice0_pair_p_margin_mv = $&margin"
+let margin = 1000 * (@n.xdut.xadder.xslice0_0.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice0_0.xm1n.nsg13_lv_nmos[vdss])
+echo "adder_slice0_pair_n_margin_mv = $&margin"
+let drop = 1000 * @n.xdut.xadder.xslice0_0.xmsw1.nsg13_lv_nmos[vds]
+echo "adder_slice0_switch_drop_mv = $&drop"
+let margin = 1000 * (@n.xdut.xadder.xslice2_0.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice2_0.xm1p.nsg13_lv_nmos[vdss])
+echo "adder_slice2_pair_p_margin_mv = $&margin"
+let margin = 1000 * (@n.xdut.xadder.xslice2_0.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice2_0.xm1n.nsg13_lv_nmos[vdss])
+echo "adder_slice2_pair_n_margin_mv = $&margin"
+let drop = 1000 * @n.xdut.xadder.xslice2_0.xmsw1.nsg13_lv_nmos[vds]
+echo "adder_slice2_switch_drop_mv = $&drop"
 let margin = 1000 * (@n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[vdss])
 let current = 1e6 * @n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[ids]
 echo "stage1_tail_margin_mv = $&margin"
