@@ -21,12 +21,13 @@ vsel3 sel3 0 0
 vsel4 sel4 0 0
 
 * Start the operating point near the bias point, because from zero the bias loop carries no
-* current. Shunt every node with 1 Tohm, because gate-only nets such as the selector outputs
-* float while the Newton steps pass through states with the gates off, and some mismatch
-* samples then find no operating point. The shunts draw at most 1.2 pA a node. Tighten reltol,
-* because at the default of 1e-3 Newton found no operating point at 1 to 3 of 195 points of
-* supply, reference and corner, and at 1e-4 it found every one.
-.options rshunt=1e12 reltol=1e-4
+* current. Shunt every node with 1 Gohm, because gate-only nets such as the selector outputs
+* float while the Newton steps pass through states with the gates off. The shunts draw at most
+* 1.2 nA a node. With 1 Tohm the inner node of each cap_cmim, behind its 55 mohm series
+* resistor, was so badly conditioned that the supply current at one point read 2.223 or
+* 2.310 mA as reltol went from 1e-4 to 1e-5. Tighten reltol as well, because at the default of
+* 1e-3 Newton found no operating point at 1 to 3 of 195 points of supply, reference and corner.
+.options rshunt=1e9 reltol=1e-4
 .nodeset v(iref)=0.4 v(xdut.vcas)=0.8 v(xdut.vbuf)=0.42
 
 * Device under test
