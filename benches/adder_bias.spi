@@ -1,11 +1,11 @@
 * cml_adder bias replicas
 * Needs the sizes of build/netlist/bench_sizes.spice
 
-* Set vcas with a narrow diode, so that the tail keeps its V_DS margin at every corner and the
-* cascode its margin at ss_cold
+* Set vcas with the bias generator's diode at the unit current, so that the tail and the
+* cascode keep their V_DS margins as in the whole interpolator
 .subckt adder_vcas_bias vddb vcas
 icas vddb vcas {unit_current}
-xmvcas vcas vcas 0 0 sg13_lv_nmos w=1.65u l=0.13u ng=1
+xmvcas vcas vcas 0 0 sg13_lv_nmos w={vcas_diode_w} l={vcas_diode_l} ng=1
 .ends
 
 * Feed the tail diode through a cascode at vcas, so that the replica tail sits at the slice

@@ -18,6 +18,12 @@ def parameter_lines(sizing):
     for name in DEVICES:
         device = adder[name]
         lines.append(f".param {name}_w={device['w_um'] * 1e-6:.6g} {name}_l={device['l_um'] * 1e-6:.6g} {name}_ng={int(device['ng'])}")
+
+    # Scale the vcas diode of the bias generator to the unit current, at its own current density
+    bias = sizing["bias"]
+    diode = bias["vcas_diode"]
+    width = diode["w_um"] * adder["unit_current_ua"] / bias["cascode_bias_current_ua"]
+    lines.append(f".param vcas_diode_w={width * 1e-6:.6g} vcas_diode_l={diode['l_um'] * 1e-6:.6g}")
     return lines
 
 

@@ -1,5 +1,6 @@
 """Design equations and the sizing file."""
 
+import dataclasses
 import math
 
 import pytest
@@ -30,17 +31,22 @@ def test_pair_offset_matches_architecture():
 
 
 def test_tail_and_decap_by_hand():
-    # W = 2 I L / (k' Vdsat^2) = 2 * 140 * 0.5 / (300 * 0.125^2) = 29.9 um
+    # W = 2 I L / (k' Vdsat^2) = 2 * 140 * 0.5 / (300 * 0.125^2) = 29.9 um, and back again
     assert equations.saturation_width_um(140.0, 0.5, 0.125, 300.0) == pytest.approx(29.87, abs=0.01)
-    assert equations.first_sizing()["adder.tail"]["w_um"] == 30.0
+    assert equations.saturation_voltage_v(140.0, 0.5, 29.87, 300.0) == pytest.approx(0.125, abs=1e-4)
+
+    # Four 7.5 um fingers at 100 uA: Vdsat = sqrt(2 * 100 * 0.5 / (300 * 30)) = 105.4 mV
+    sizing = equations.first_sizing()
+    assert sizing["adder.tail"] == {"w_um": 30.0, "l_um": 0.5, "ng": 4}
+    assert sizing["adder"]["tail_vdsat_mv"] == pytest.approx(105.4)
     side = equations.decap_side_um(1.0)
     assert side**2 * 1.5e-3 * 0.9 >= 1.0
     assert (side - 1) ** 2 * 1.5e-3 * 0.9 < 1.0
 
 
 def test_cascode_and_switch_by_hand():
-    # W = 2 * 140 * 0.13 / (300 * 0.072^2) = 23.40 um, rounded up to 24 um in six 4 um fingers
-    assert equations.saturation_width_um(140.0, 0.13, 0.072, 300.0) == pytest.approx(23.40, abs=0.01)
+    # W = 2 * 100 * 0.13 / (300 * 0.061^2) = 23.29 um, rounded up to 24 um in six 4 um fingers
+    assert equations.saturation_width_um(100.0, 0.13, 0.061, 300.0) == pytest.approx(23.29, abs=0.01)
     sizing = equations.first_sizing()
     assert sizing["adder.cascode"] == {"w_um": 24.0, "l_um": 0.13, "ng": 6}
     assert sizing["adder.switch"] == {"w_um": 8.0, "l_um": 0.13, "ng": 2}
@@ -53,7 +59,7 @@ def test_buffer_by_hand():
     assert sizing["buffer.stage1.load"]["l_um"] == pytest.approx(1130.0 * 1.006 / 260.0, abs=0.01)
     assert sizing["buffer.stage2.load"]["l_um"] == pytest.approx(880.0 * 1.006 / 260.0, abs=0.01)
 
-    # Tails: unit 30 um * 35/140 / 1.5 = 5 um at 35 uA, then 420/35 and 560/35 units
+    # Tails: unit 35 uA / 7 uA per um = 5 um, then 420/35 and 560/35 units
     assert sizing["bias.vbuf_diode"]["w_um"] == pytest.approx(5.0)
     assert sizing["buffer.stage1.tail"]["w_um"] == pytest.approx(60.0)
     assert sizing["buffer.stage2.tail"]["w_um"] == pytest.approx(80.0)
@@ -61,16 +67,38 @@ def test_buffer_by_hand():
 
 
 def test_bias_by_hand():
-    # Replicas at 50 uA: 30 um * 50/140 = 10.714 um and 24 um * 50/140 * 1.3 = 11.143 um
+    # Tail replica at 50 uA and mirror at 25 uA in 7.5 um fingers of the 100 uA four-finger tail;
+    # cascode replica 24 um * 50/100 * 1.3 = 15.6 um
     sizing = equations.first_sizing()
-    assert sizing["bias.tail_replica"]["w_um"] == pytest.approx(10.714, abs=0.001)
-    assert sizing["bias.cascode_replica"]["w_um"] == pytest.approx(11.143, abs=0.001)
+    assert sizing["bias.tail_replica"] == {"w_um": 15.0, "l_um": 0.5, "ng": 2}
+    assert sizing["bias.mirror"] == {"w_um": 7.5, "l_um": 0.5, "ng": 1}
+    assert sizing["bias.cascode_replica"]["w_um"] == pytest.approx(15.6, abs=0.001)
 
-    # vcas diode 1.9 um * 25/140; PMOS 2 * 25 * 0.5 / (80 * 0.2^2) = 7.8 um, rounded up to 8 um
-    assert sizing["bias.vcas_diode"]["w_um"] == pytest.approx(0.339, abs=0.001)
+    # vcas diode 1.68 um * 25/100; PMOS 2 * 25 * 0.5 / (80 * 0.2^2) = 7.8 um, rounded up to 8 um
+    assert sizing["bias.vcas_diode"]["w_um"] == pytest.approx(0.42, abs=0.001)
     assert sizing["bias.pmos_diode"]["w_um"] == 8.0
     assert sizing["bias.pmos_vbuf"]["w_um"] == pytest.approx(8.0 * 35.0 / 25.0)
     assert sizing["bias"]["total_current_ua"] == pytest.approx(135.0)
+
+
+@pytest.mark.parametrize("current, count", [(50.0, 2), (25.0, 1), (100.0, 4), (175.0, 7)])
+def test_tail_fingers_of_a_branch(current, count):
+    print(f"equations: {current} uA takes {count} tail fingers")
+    assert equations.tail_fingers_at(equations.Targets(), current) == count
+
+
+@pytest.mark.parametrize("current", [30.0, 24.9, 25.1, 12.5, 0.0])
+def test_tail_fingers_that_are_no_whole_number_fail(current):
+    print(f"equations: {current} uA is refused")
+    with pytest.raises(SizingError, match="not a whole number"):
+        equations.tail_fingers_at(equations.Targets(), current)
+
+
+def test_unequal_replica_fingers_fail_the_sizing():
+    # 140 uA in four fingers puts the 50 uA replica at 1.43 fingers
+    targets = dataclasses.replace(equations.Targets(), unit_current_ua=140.0)
+    with pytest.raises(SizingError, match="50 uA is 1.42857 tail fingers"):
+        equations.first_sizing(targets)
 
 
 def test_neutraliser_matches_seven_pairs():
@@ -85,7 +113,7 @@ def test_sizing_round_trip(tmp_path):
     path = tmp_path / "sizing.toml"
     equations.write_sizing(equations.first_sizing(), path)
     sizing = equations.read_sizing(path)
-    assert sizing["adder"]["tail"]["ng"] == 6
+    assert sizing["adder"]["tail"]["ng"] == 4
     assert path.read_text().startswith("# Sizing")
 
 
@@ -106,7 +134,7 @@ def write_changed(tmp_path, old, new):
         ("[adder.decap_vcas]\nw_um = 118.0", "[adder.decap_vcas]\nw_um = 313.8", "adder.decap_vcas is 5334.6 um2, above"),
         ("[adder.decap_vtail]\nw_um = 28.0", "[adder.decap_vtail]\nw_um = 6.9", "adder.decap_vtail.w_um = 6.9 is outside"),
         ("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
-        ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 6", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
+        ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 4", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
         ("[adder.cascode]", "[adder.other]", "missing table \\[adder.cascode\\]"),
         ("[adder.cascode]\nw_um = 24.0\nl_um = 0.13\nng = 6\n", "[adder.cascode]\nw_um = 24.0\nl_um = 0.13\n",
          "missing key adder.cascode.ng"),

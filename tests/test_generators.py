@@ -113,8 +113,11 @@ def test_bench_sizes(tmp_path):
     )
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert ".param unit_current=0.00014" in text
-    assert ".param tail_w=3e-05 tail_l=5e-07 tail_ng=6" in text
+    assert ".param unit_current=0.0001" in text
+    assert ".param tail_w=3e-05 tail_l=5e-07 tail_ng=4" in text
+
+    # vcas diode 0.42 um at 25 uA, scaled to the 100 uA unit
+    assert ".param vcas_diode_w=1.68e-06 vcas_diode_l=1.3e-07" in text
 
 
 # Whole interpolator

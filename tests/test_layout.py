@@ -85,7 +85,7 @@ def test_wire_too_narrow_for_its_current_stops_the_script(tmp_path):
     # At 400 uA a unit slice overloads its 0.26 um Metal1 tail strap, rated 0.27 mA with margin
     print("layout: unit current of 400 uA")
     output = tmp_path / "cml_adder.gds"
-    done = draw(changed_sizing(tmp_path, "unit_current_ua = 140.0", "unit_current_ua = 400.0"), output)
+    done = draw(changed_sizing(tmp_path, "unit_current_ua = 100.0", "unit_current_ua = 400.0"), output)
     assert done.returncode != 0
     assert "net tail: Metal1 wire 0.260 um wide carries 0.400 mA" in done.stderr
     assert not output.exists()

@@ -32,7 +32,10 @@ CMIM_MAX_PF = 8.0
 class Targets:
     """Design targets of the weighted adder."""
 
-    unit_current_ua: float = 140.0
+    # Unit current at twice the reference. At ss_hot a vcas that keeps both the tail and the
+    # cascode 60 mV above vdss exists only below about 125 uA, and 100 uA leaves a window of
+    # 46 mV. Wider devices gain less, because the cascode's vdss there stays near 170 mV.
+    unit_current_ua: float = 100.0
     load_ohm: float = 375.0
     load_width_um: float = 2.0
     pair_length_um: float = 0.26
@@ -40,13 +43,15 @@ class Targets:
     # Behavioural estimate: 7.6 mV of pair offset spread adds 0.2 LSB of DNL
     reference_offset_mv: float = 7.6
     reference_offset_dnl_lsb: float = 0.2
-    pair_source_v: float = 0.335
-    cascode_vds_v: float = 0.15
     # Square-law target for the cascode, kept low so that the cascode holds its margin above the
-    # steering switch drop at ss_cold
-    cascode_vdsat_v: float = 0.072
+    # steering switch drop. It gives 24 um, and more width barely lowers the cascode's vdss.
+    cascode_vdsat_v: float = 0.061
     cascode_fingers: int = 6
-    tail_margin_v: float = 0.06
+    # Draw the tail, the tail replica and the mirror in fingers of one width, because the PSP
+    # model gives a wider finger more current per um (5.4 against 5.0 um fingers cost the slice
+    # tails 3 % of their current). Every finger then carries the same current.
+    tail_fingers: int = 4
+    tail_finger_w_um: float = 7.5
     tail_length_um: float = 0.5
     cascode_length_um: float = 0.13
     # Square-law transconductance factor, a round estimate for sg13_lv_nmos at ss_cold
@@ -87,8 +92,8 @@ class Targets:
     buffer_pair_fingers: int = 4
     buffer_load_width_um: float = 1.0
     buffer_tail_length_um: float = 0.5
-    # Buffer tails run denser than the adder tail, which keeps stage 2 under the width limit
-    buffer_tail_density_ratio: float = 1.5
+    # Buffer tails at a current density of their own, which keeps stage 2 under the width limit
+    buffer_tail_density_ua_per_um: float = 7.0
 
     # Bias generator
     reference_current_ua: float = 50.0
@@ -96,8 +101,9 @@ class Targets:
     cascode_bias_current_ua: float = 25.0
     buffer_bias_current_ua: float = 35.0
     # Width of the vcas diode at the unit current, scaled to its branch current. It sets vcas
-    # inside the window where the tail and the cascode keep their margins.
-    cascode_diode_w_um: float = 1.9
+    # inside the window where the tail and the cascode keep their margins, nearest its middle at
+    # ss_hot, where the window is narrowest.
+    cascode_diode_w_um: float = 1.68
     # Widen the replica cascode, which works in triode with its drain on vtail, so that the replica
     # tail sits at the slice tail's V_DS
     replica_cascode_width_ratio: float = 1.3
@@ -145,6 +151,21 @@ def saturation_width_um(current_ua, length_um, vdsat_v, kprime_ua_per_v2):
     return 2.0 * current_ua * length_um / (kprime_ua_per_v2 * vdsat_v**2)
 
 
+def saturation_voltage_v(current_ua, length_um, width_um, kprime_ua_per_v2):
+    """Square-law saturation voltage of a width."""
+    return math.sqrt(2.0 * current_ua * length_um / (kprime_ua_per_v2 * width_um))
+
+
+def tail_fingers_at(targets, current_ua):
+    """Tail fingers that carry a branch current at the unit current's finger current."""
+    count = targets.tail_fingers * current_ua / targets.unit_current_ua
+    if abs(count - round(count)) > 1e-9 or round(count) < 1:
+        raise SizingError(
+            f"{current_ua:g} uA is {count:g} tail fingers of the {targets.unit_current_ua:g} uA unit, not a whole number of one or more"
+        )
+    return int(round(count))
+
+
 def decap_side_um(capacitance_pf):
     """Side of a square cap_cmim that holds its value at the low corner."""
     density = CMIM_FF_PER_UM2 * CMIM_LOW_FACTOR
@@ -169,12 +190,9 @@ def first_sizing(targets=Targets()):
     # Size the pairs for mismatch
     pair_w = pair_width_um(targets)
 
-    # Size the tail for headroom
-    tail_vds = targets.pair_source_v - targets.cascode_vds_v
-    tail_vdsat = tail_vds - targets.tail_margin_v
-    tail_w = round_up(
-        saturation_width_um(targets.unit_current_ua, targets.tail_length_um, tail_vdsat, targets.kprime_ua_per_v2), 1.0
-    )
+    # Size the tail in fingers of the width that the replica and the mirror share
+    tail_w = targets.tail_fingers * targets.tail_finger_w_um
+    tail_vdsat = saturation_voltage_v(targets.unit_current_ua, targets.tail_length_um, tail_w, targets.kprime_ua_per_v2)
 
     # Size the steering cascodes
     cascode_w = round_up(
@@ -194,7 +212,7 @@ def first_sizing(targets=Targets()):
             "pair_offset_mv": round(pair_offset_mv(pair_w, targets.pair_length_um), 2),
             "tail_vdsat_mv": round(1000 * tail_vdsat, 1),
         },
-        "adder.tail": device(tail_w, targets.tail_length_um, fingers(tail_w, targets.finger_width_um)),
+        "adder.tail": device(tail_w, targets.tail_length_um, targets.tail_fingers),
         "adder.cascode": device(cascode_w, targets.cascode_length_um, targets.cascode_fingers),
         "adder.pair": device(pair_w, targets.pair_length_um, fingers(pair_w, targets.finger_width_um)),
         "adder.load": {
@@ -218,8 +236,8 @@ def first_sizing(targets=Targets()):
         # the outputs and splits the two codes of a corner pair
         "neutraliser": device(7 * pair_w, targets.pair_length_um, 7 * fingers(pair_w, targets.finger_width_um)),
         **selector_sizing(targets),
-        **buffer_sizing(targets, tail_w),
-        **bias_sizing(targets, tail_w, cascode_w),
+        **buffer_sizing(targets),
+        **bias_sizing(targets, cascode_w),
     }
 
 
@@ -244,16 +262,15 @@ def selector_sizing(targets):
     }
 
 
-def buffer_unit_width_um(targets, adder_tail_w):
+def buffer_unit_width_um(targets):
     """Width of the buffer bias diode, the unit of the buffer tails."""
-    unit_w = scaled(adder_tail_w, targets.unit_current_ua, targets.buffer_bias_current_ua)
-    return unit_w / targets.buffer_tail_density_ratio
+    return targets.buffer_bias_current_ua / targets.buffer_tail_density_ua_per_um
 
 
-def buffer_sizing(targets, adder_tail_w):
+def buffer_sizing(targets):
     """Sizes of the two output buffer stages."""
-    # Scale the buffer tails from the adder tail's current density
-    unit_w = buffer_unit_width_um(targets, adder_tail_w)
+    # Scale the buffer tails from the bias diode's current density
+    unit_w = buffer_unit_width_um(targets)
     sizing = {}
     stages = (
         ("stage1", targets.buffer_stage1_current_ua, targets.buffer_stage1_load_ohm),
@@ -275,7 +292,7 @@ def buffer_sizing(targets, adder_tail_w):
     return sizing
 
 
-def bias_sizing(targets, adder_tail_w, adder_cascode_w):
+def bias_sizing(targets, adder_cascode_w):
     """Sizes of the bias generator."""
     unit = targets.unit_current_ua
     reference = targets.reference_current_ua
@@ -290,7 +307,9 @@ def bias_sizing(targets, adder_tail_w, adder_cascode_w):
     )
     pmos_l = targets.pmos_mirror_length_um
     tail_l, cascode_l = targets.tail_length_um, targets.cascode_length_um
-    buffer_unit_w = buffer_unit_width_um(targets, adder_tail_w)
+    finger_w = targets.tail_finger_w_um
+    replica_fingers, mirror_fingers = tail_fingers_at(targets, reference), tail_fingers_at(targets, mirror)
+    buffer_unit_w = buffer_unit_width_um(targets)
     decap = decap_side_um(targets.buffer_decap_pf)
     supply_decap = decap_side_um(targets.supply_decap_pf)
     return {
@@ -301,11 +320,11 @@ def bias_sizing(targets, adder_tail_w, adder_cascode_w):
             "buffer_bias_current_ua": buffer_bias,
             "total_current_ua": reference + mirror + cascode_bias + buffer_bias,
         },
-        "bias.tail_replica": device(scaled(adder_tail_w, unit, reference), tail_l, 2),
+        "bias.tail_replica": device(replica_fingers * finger_w, tail_l, replica_fingers),
         "bias.cascode_replica": device(
             scaled(adder_cascode_w, unit, reference) * targets.replica_cascode_width_ratio, cascode_l, 2
         ),
-        "bias.mirror": device(scaled(adder_tail_w, unit, mirror), tail_l, 1),
+        "bias.mirror": device(mirror_fingers * finger_w, tail_l, mirror_fingers),
         "bias.mirror_cascode": device(scaled(adder_cascode_w, unit, mirror), cascode_l, 1),
         "bias.startup": device(targets.startup_w_um, cascode_l, 1),
         "bias.pmos_diode": device(pmos_w, pmos_l, 1),
