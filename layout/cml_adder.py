@@ -34,6 +34,9 @@ HOLD_WELL_SPACE = 0.4
 HOLD_OFFSET = 0.2
 HOLD_SPACE = 0.24
 
+# Least Metal3 space (M3.b)
+METAL3_SPACE = 0.21
+
 # Metal5 bottom plate beyond the MIM on every side
 MIM_PLATE_MARGIN = 0.6
 
@@ -282,8 +285,11 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False, in
         return devices, {}, {}
 
     # Tail drain up to the cascode source
+    # Keep both risers on the tail's drain bar, which is narrower than the cascode when the tail
+    # has few wide fingers.
     source_y = centre_y(mcascode.source)
-    left, right = x0 + geometry["cascode"] - 0.4, x0 + geometry["cascode"] + geometry["cascode_width"] + 0.4
+    left = max(x0 + geometry["cascode"] - 0.4, snap(mtail.drain[0] + WIRE / 2))
+    right = min(x0 + geometry["cascode"] + geometry["cascode_width"] + 0.4, snap(mtail.drain[2] - WIRE / 2))
     hwire(cell, "Metal1", left - 0.145, right + 0.145, source_y, draw.STRAP_METAL, net="tail", current_ma=unit)
     for x in (left, right):
         vwire(cell, "Metal2", x, centre_y(mtail.drain) - 0.145, source_y + 0.15, WIRE, net="tail", current_ma=unit / 2)
@@ -761,6 +767,12 @@ def cml_adder(sizing, layout):
     vwire(cell, "Metal4", vcas_x, min(vcas_y, tracks["vcas"]) - 0.145, max(vcas_y, tracks["vcas"]) + 0.145, WIRE)
     via(cell, "Metal3", "Metal4", vcas_x, tracks["vcas"], bottom_pad=False)
     hwire(cell, "Metal3", vcas_x - 0.145, core["first_column"] + 0.01, tracks["vcas"], WIRE)
+
+    # Fill the Metal3 between the track and the inner pad at vcas_y when they lie closer than the
+    # Metal3 space, which a tall tail row brings about
+    pad = draw.INNER_PAD / 2
+    if abs(vcas_y - tracks["vcas"]) < pad + WIRE / 2 + METAL3_SPACE:
+        rect(cell, "Metal3", snap(vcas_x - pad), min(vcas_y, tracks["vcas"]), snap(vcas_x + pad), max(vcas_y, tracks["vcas"]))
 
     # vcas bottom plate down to the VSS bus, and the vtail plate joined to it across the gap
     x1, x2 = max(vcas_cap[0] - plate, bus[0]) + 0.2, min(vcas_cap[2] + plate, bus[2]) - 0.2

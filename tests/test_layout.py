@@ -128,3 +128,38 @@ def test_missing_sizing_fails(tmp_path):
 def test_track_current_by_hand(feeds, taps, expected):
     # A feed between its two taps splits, a feed beside them carries both
     assert cml_adder.track_current_ma(feeds, taps) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("fingers", [4, 6])
+def test_tail_drains_reach_the_cascodes(fingers, tmp_path):
+    # Four 7.5 um fingers leave the tail narrower than the cascode, six 5 um fingers wider
+    print(f"layout: 30 um tail in {fingers} fingers")
+    sizing = changed_sizing(tmp_path, "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 4",
+                            f"[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = {fingers}")
+    output = tmp_path / "cml_adder.gds"
+    done = draw(sizing, output)
+    assert done.returncode == 0, done.stdout + done.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    top = layout.top_cell()
+
+    # Find the Metal2 piece under each tail label, in the middle of the tail's active, which the
+    # risers must carry at least 1 um past the top of the tail row
+    number, _ = helpers.LAYERS["Metal2"]
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+    finger_um = 30.0 / fingers
+    tails = [text for text in top.shapes(layout.layer(number, helpers.TEXT_DATATYPE)).each()
+             if text.text_string.endswith("_tail")]
+    assert len(tails) == 7
+    for text in tails:
+        point = db.Box(text.text_pos, text.text_pos).enlarged(1)
+        piece = metal2.interacting(db.Region(point))
+        assert piece.count() == 1, f"{text.text_string} lies on no Metal2 or on two pieces"
+        rise = (piece.bbox().top - text.text_pos.y) * layout.dbu
+        assert rise > finger_um / 2 + 1.0, f"{text.text_string} rises {rise:.2f} um, not past its {finger_um} um finger"
+
+    # Check the Metal3 space, which the vcas track and the pad of its stack tightened
+    number, _ = helpers.LAYERS["Metal3"]
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+    assert metal3.space_check(int(round(0.21 / layout.dbu))).is_empty()
+    assert metal3.notch_check(int(round(0.21 / layout.dbu))).is_empty()
