@@ -4,6 +4,18 @@ fujphasesizer sizes current-mode-logic (CML) clock blocks on IHP SG13G2 at 1.2 V
 
 The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing. Each slice keeps its cascode on at vcas and steers the current with a pair of NMOS switches whose gates swing rail to rail, and a small PMOS holds the source of the off pair near VDD, so that a code step settles within one period and draws almost no charge from vcas. A neutraliser on the adder outputs cancels the feedthrough of the unused clock through the off pairs. A bias generator fed by the 50 uA reference sets the tail, cascode and buffer biases, with a branch of its own for the buffer.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| i_p, i_n | input | I and Ibar, CML levels from VDD down to VDD - 0.3 V |
+| q_p, q_n | input | Q and Qbar, lagging I by 90 degrees |
+| sel0, sel1, sel2 | input | adder code, CMOS levels, sel2 the most significant bit |
+| sel3, sel4 | input | quadrant select, CMOS levels |
+| iref | input | bias reference current, 50 uA within 10 %, sourced from VDD into the pin, which sits at 0.24 to 0.44 V |
+| out_p, out_n | output | interpolated differential clock |
+| VDD, VSS | supply | 1.2 V and ground |
+
 ## What is built
 
 | Part | Source | State |
@@ -21,7 +33,7 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Wiring capacitance and simulation cost readers | src/fujphasesizer/wiring.py, src/fujphasesizer/rusage.py | built |
 | Whole interpolator netlist: quadrant selectors and their drivers, adder, feedthrough neutraliser, two-stage output buffer, bias generator, supply decoupling | generators/cml_interpolator.py | built, not laid out |
 | Phase testbench, all 32 codes in one transient, with the FFT cross-check and the history form | benches/phase.sp, benches/phase_codes.spi, benches/phase_post.py, generators/phase_codes.py | built |
-| Interpolator operating point testbench | benches/interpolator_op.sp | built |
+| Interpolator operating point testbench, headroom of every stage | benches/interpolator_op.sp, benches/interpolator_op_post.py | built |
 | Mixed view, the whole interpolator with the extracted adder | generators/mixed_view.py | built, study only |
 | Divider | | not built |
 
@@ -101,7 +113,14 @@ The settling figure is the error that a bench with one settling period would mak
 
 With `--at history=1` the bench sweeps the 32 codes twice in nominal order, so that no step exceeds one position, and prints phase.history_lsb, phase.history_code and phase.history_supply_pct. The rows history and history_supply judge them. With `--at window=20n` it dwells 20 ns on every code and measures the last period. `.venv/bin/python benches/phase_post.py --compare A B` pairs the codes of two run folders by index and prints their largest difference, their common offset, and the largest difference left once that offset is removed. Give `--samples 0` to `signoff sim` while you work on the phase bench, since its mismatch rows otherwise add 30 sample runs at tt.
 
-The interpolator_op bench holds code index 7 with every input at its crossing and prints the V_DS margin above saturation and the current of the adder, buffer and bias devices, and the bias voltages. Run it with `--schematic`.
+The interpolator_op bench holds code index 7 with every input at its crossing, where the pair sources sit lowest, and prints the V_DS margin above saturation (PSP vdss) and the current of the adder, buffer and bias devices, the drop of each closed steering switch, the bias voltages and the supply current. It reads device parameters, so run it with `--schematic`. Its post script prints the least margins of the adder stack over the bit-0 and bit-2 slices:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| interpolator_op.tail_cascode_margin_mv | least margin of the tails and cascodes | headroom, at least 60 mV at every corner |
+| interpolator_op.stack_margin_mv | least margin of the tails, cascodes and both devices of each on clock pair | headroom_low_supply at VDD 1.14 V and headroom_iref with iref at 45 and 55 uA, at least 0 mV at every corner |
+
+The closed switch works in triode by design, so its drop is printed but bounds nothing. The post script names on stderr the device that sets each figure, and it fails when any of the margins is missing or no number. The row supply_current_iref_high judges phase.supply_ma at ff_hot with iref at 55 uA, because the operating point holds one code and reads 0.6 to 0.8 % below the largest code mean of the phase bench.
 
 The adder_op bench holds code 7 with both clock pairs at their crossing and prints V_DS less the saturation voltage (PSP vdss) of the tail, the cascode and the switch of two slices. It reads device parameters, so run it with `--schematic`. Give `--at vcas_level=0.80,0.85` to hold vcas at fixed levels in place of the replica.
 
