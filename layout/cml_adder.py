@@ -302,9 +302,13 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False, in
     hwire(cell, "Metal3", x0 - 0.01, x0 + geometry["pitch"] + 0.01, tracks["vcas"], WIRE)
 
     # Cascode drain up to the source bar of each switch
+    # Keep each riser on its switch's source bar, which a wide cascode would otherwise overreach.
     drain_y = centre_y(mcascode.drain)
     rect(cell, "Metal2", left - WIRE / 2, mcascode.drain[1], right + WIRE / 2, mcascode.drain[3])
+    cascode_risers = []
     for x, device in zip((left, right), switches):
+        x = min(max(x, snap(device.source[0] + WIRE / 2)), snap(device.source[2] - WIRE / 2))
+        cascode_risers.append(x)
         y = centre_y(device.source)
         vwire(cell, "Metal2", x, drain_y, y + 0.15, WIRE, net="cascode", current_ma=unit)
         via(cell, "Metal1", "Metal2", x, y, bottom_pad=False, top_pad=False, net="cascode", current_ma=unit)
@@ -348,7 +352,8 @@ def draw_column(cell, x0, rows, adder, geometry, bit, tracks, mirrored=False, in
     centre = x0 + geometry["centre"]
     draw.label(cell, "Metal2", f"{instance}_tail", centre - WIRE / 2, mtail.drain[1], centre + WIRE / 2, mtail.drain[3])
     y = centre_y(switches[0].source)
-    draw.label(cell, "Metal2", f"{instance}_cascode", left - WIRE / 2, y - WIRE / 2, left + WIRE / 2, y + WIRE / 2)
+    x = cascode_risers[0]
+    draw.label(cell, "Metal2", f"{instance}_cascode", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
     for side, x in zip(sides, risers):
         y = centre_y(fingers[0].source)
         draw.label(cell, "Metal1", f"{instance}_source{side}", x - WIRE / 2, y - draw.STRAP_METAL / 2, x + WIRE / 2,

@@ -85,7 +85,7 @@ def test_wire_too_narrow_for_its_current_stops_the_script(tmp_path):
     # At 400 uA a unit slice overloads its 0.26 um Metal1 tail strap, rated 0.27 mA with margin
     print("layout: unit current of 400 uA")
     output = tmp_path / "cml_adder.gds"
-    done = draw(changed_sizing(tmp_path, "unit_current_ua = 100.0", "unit_current_ua = 400.0"), output)
+    done = draw(changed_sizing(tmp_path, "unit_current_ua = 140.0", "unit_current_ua = 400.0"), output)
     assert done.returncode != 0
     assert "net tail: Metal1 wire 0.260 um wide carries 0.400 mA" in done.stderr
     assert not output.exists()
@@ -130,12 +130,13 @@ def test_track_current_by_hand(feeds, taps, expected):
     assert cml_adder.track_current_ma(feeds, taps) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("fingers", [4, 6])
-def test_tail_drains_reach_the_cascodes(fingers, tmp_path):
-    # Four 7.5 um fingers leave the tail narrower than the cascode, six 5 um fingers wider
-    print(f"layout: 30 um tail in {fingers} fingers")
-    sizing = changed_sizing(tmp_path, "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 4",
-                            f"[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = {fingers}")
+@pytest.mark.parametrize("width, fingers", [(60.0, 12), (30.0, 6), (30.0, 4)])
+def test_tail_and_cascode_risers_land(width, fingers, tmp_path):
+    # Four 7.5 um fingers leave the tail narrower than the 36 um cascode, which is itself wider
+    # than the switches that its drain risers must reach
+    print(f"layout: {width} um tail in {fingers} fingers")
+    sizing = changed_sizing(tmp_path, "[adder.tail]\nw_um = 60.0\nl_um = 0.5\nng = 12",
+                            f"[adder.tail]\nw_um = {width}\nl_um = 0.5\nng = {fingers}")
     output = tmp_path / "cml_adder.gds"
     done = draw(sizing, output)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -143,20 +144,24 @@ def test_tail_drains_reach_the_cascodes(fingers, tmp_path):
     layout.read(str(output))
     top = layout.top_cell()
 
-    # Find the Metal2 piece under each tail label, in the middle of the tail's active, which the
-    # risers must carry at least 1 um past the top of the tail row
+    # Find the Metal2 piece under each tail label, which the risers must carry at least 1 um past
+    # the top of the tail row, and the switch source bar on Metal1 under each cascode label
     number, _ = helpers.LAYERS["Metal2"]
     metal2 = db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
-    finger_um = 30.0 / fingers
-    tails = [text for text in top.shapes(layout.layer(number, helpers.TEXT_DATATYPE)).each()
-             if text.text_string.endswith("_tail")]
-    assert len(tails) == 7
-    for text in tails:
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(helpers.LAYERS["Metal1"][0], 0))).merged()
+    finger_um = width / fingers
+    labels = [text for text in top.shapes(layout.layer(number, helpers.TEXT_DATATYPE)).each()
+              if text.text_string.endswith(("_tail", "_cascode"))]
+    assert len(labels) == 14
+    for text in labels:
         point = db.Box(text.text_pos, text.text_pos).enlarged(1)
         piece = metal2.interacting(db.Region(point))
         assert piece.count() == 1, f"{text.text_string} lies on no Metal2 or on two pieces"
-        rise = (piece.bbox().top - text.text_pos.y) * layout.dbu
-        assert rise > finger_um / 2 + 1.0, f"{text.text_string} rises {rise:.2f} um, not past its {finger_um} um finger"
+        if text.text_string.endswith("_tail"):
+            rise = (piece.bbox().top - text.text_pos.y) * layout.dbu
+            assert rise > finger_um / 2 + 1.0, f"{text.text_string} rises {rise:.2f} um, not past its {finger_um} um finger"
+        else:
+            assert not metal1.interacting(db.Region(point)).is_empty(), f"{text.text_string} misses its switch source bar"
 
     # Check the Metal3 space, which the vcas track and the pad of its stack tightened
     number, _ = helpers.LAYERS["Metal3"]
