@@ -35,20 +35,20 @@ def test_tail_and_decap_by_hand():
     assert equations.saturation_width_um(140.0, 0.5, 0.125, 300.0) == pytest.approx(29.87, abs=0.01)
     assert equations.saturation_voltage_v(140.0, 0.5, 29.87, 300.0) == pytest.approx(0.125, abs=1e-4)
 
-    # Four 7.5 um fingers at 100 uA: Vdsat = sqrt(2 * 100 * 0.5 / (300 * 30)) = 105.4 mV
+    # Twelve 5 um fingers at 140 uA: Vdsat = sqrt(2 * 140 * 0.5 / (300 * 60)) = 88.2 mV
     sizing = equations.first_sizing()
-    assert sizing["adder.tail"] == {"w_um": 30.0, "l_um": 0.5, "ng": 4}
-    assert sizing["adder"]["tail_vdsat_mv"] == pytest.approx(105.4)
+    assert sizing["adder.tail"] == {"w_um": 60.0, "l_um": 0.5, "ng": 12}
+    assert sizing["adder"]["tail_vdsat_mv"] == pytest.approx(88.2)
     side = equations.decap_side_um(1.0)
     assert side**2 * 1.5e-3 * 0.9 >= 1.0
     assert (side - 1) ** 2 * 1.5e-3 * 0.9 < 1.0
 
 
 def test_cascode_and_switch_by_hand():
-    # W = 2 * 100 * 0.13 / (300 * 0.061^2) = 23.29 um, rounded up to 24 um in six 4 um fingers
-    assert equations.saturation_width_um(100.0, 0.13, 0.061, 300.0) == pytest.approx(23.29, abs=0.01)
+    # W = 2 * 140 * 0.13 / (300 * 0.0585^2) = 35.45 um, rounded up to 36 um in eight 4.5 um fingers
+    assert equations.saturation_width_um(140.0, 0.13, 0.0585, 300.0) == pytest.approx(35.45, abs=0.01)
     sizing = equations.first_sizing()
-    assert sizing["adder.cascode"] == {"w_um": 24.0, "l_um": 0.13, "ng": 6}
+    assert sizing["adder.cascode"] == {"w_um": 36.0, "l_um": 0.13, "ng": 8}
     assert sizing["adder.switch"] == {"w_um": 8.0, "l_um": 0.13, "ng": 2}
     assert sizing["adder.hold"]["w_um"] == 2.0
 
@@ -67,38 +67,39 @@ def test_buffer_by_hand():
 
 
 def test_bias_by_hand():
-    # Tail replica at 50 uA and mirror at 25 uA in 7.5 um fingers of the 100 uA four-finger tail;
-    # cascode replica 24 um * 50/100 * 1.3 = 15.6 um
+    # Tail replica 60 um * 50/140 = 21.429 um in 12 * 50/140 = 4.3, so 4 fingers; mirror
+    # 60 um * 25/140 = 10.714 um in 2; cascode replica 36 um * 50/140 * 1.3 = 16.714 um;
+    # mirror cascode 25 uA / 5.833 uA per um = 4.286 um
     sizing = equations.first_sizing()
-    assert sizing["bias.tail_replica"] == {"w_um": 15.0, "l_um": 0.5, "ng": 2}
-    assert sizing["bias.mirror"] == {"w_um": 7.5, "l_um": 0.5, "ng": 1}
-    assert sizing["bias.cascode_replica"]["w_um"] == pytest.approx(15.6, abs=0.001)
+    assert sizing["bias.tail_replica"] == {"w_um": 21.429, "l_um": 0.5, "ng": 4}
+    assert sizing["bias.mirror"] == {"w_um": 10.714, "l_um": 0.5, "ng": 2}
+    assert sizing["bias.cascode_replica"]["w_um"] == pytest.approx(16.714, abs=0.001)
+    assert sizing["bias.mirror_cascode"]["w_um"] == pytest.approx(4.286, abs=0.001)
 
-    # vcas diode 1.68 um * 25/100; PMOS 2 * 25 * 0.5 / (80 * 0.2^2) = 7.8 um, rounded up to 8 um
-    assert sizing["bias.vcas_diode"]["w_um"] == pytest.approx(0.42, abs=0.001)
+    # vcas diode 2.8 um * 25/140; PMOS 2 * 25 * 0.5 / (80 * 0.2^2) = 7.8 um, rounded up to 8 um
+    assert sizing["bias.vcas_diode"]["w_um"] == pytest.approx(0.5, abs=0.001)
     assert sizing["bias.pmos_diode"]["w_um"] == 8.0
     assert sizing["bias.pmos_vbuf"]["w_um"] == pytest.approx(8.0 * 35.0 / 25.0)
     assert sizing["bias"]["total_current_ua"] == pytest.approx(135.0)
 
 
-@pytest.mark.parametrize("current, count", [(50.0, 2), (25.0, 1), (100.0, 4), (175.0, 7)])
+@pytest.mark.parametrize(
+    "current, count",
+    # 12 fingers at 140 uA: 50 uA is 4.29 fingers and 25 uA 2.14; 29 and 30 uA lie either side of
+    # 2.5 fingers; a small current keeps one finger
+    [(50.0, 4), (25.0, 2), (140.0, 12), (29.0, 2), (30.0, 3), (1.0, 1)],
+)
 def test_tail_fingers_of_a_branch(current, count):
     print(f"equations: {current} uA takes {count} tail fingers")
     assert equations.tail_fingers_at(equations.Targets(), current) == count
 
 
-@pytest.mark.parametrize("current", [30.0, 24.9, 25.1, 12.5, 0.0])
-def test_tail_fingers_that_are_no_whole_number_fail(current):
-    print(f"equations: {current} uA is refused")
-    with pytest.raises(SizingError, match="not a whole number"):
-        equations.tail_fingers_at(equations.Targets(), current)
-
-
-def test_unequal_replica_fingers_fail_the_sizing():
-    # 140 uA in four fingers puts the 50 uA replica at 1.43 fingers
-    targets = dataclasses.replace(equations.Targets(), unit_current_ua=140.0)
-    with pytest.raises(SizingError, match="50 uA is 1.42857 tail fingers"):
-        equations.first_sizing(targets)
+def test_replica_fingers_follow_the_tail():
+    # Six fingers of the committed tail before the change gave the replica 2 and the mirror 1
+    targets = dataclasses.replace(equations.Targets(), tail_fingers=6)
+    sizing = equations.first_sizing(targets)
+    assert sizing["bias.tail_replica"] == {"w_um": 10.714, "l_um": 0.5, "ng": 2}
+    assert sizing["bias.mirror"] == {"w_um": 5.357, "l_um": 0.5, "ng": 1}
 
 
 def test_neutraliser_matches_seven_pairs():
@@ -113,7 +114,7 @@ def test_sizing_round_trip(tmp_path):
     path = tmp_path / "sizing.toml"
     equations.write_sizing(equations.first_sizing(), path)
     sizing = equations.read_sizing(path)
-    assert sizing["adder"]["tail"]["ng"] == 4
+    assert sizing["adder"]["tail"]["ng"] == 12
     assert path.read_text().startswith("# Sizing")
 
 
@@ -133,10 +134,10 @@ def write_changed(tmp_path, old, new):
         ("[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 4.79", "[adder.load]\nr0_ohm = 656.2\nw_um = 2.0\nl_um = 0.49", "adder.load.l_um = 0.49"),
         ("[adder.decap_vcas]\nw_um = 118.0", "[adder.decap_vcas]\nw_um = 313.8", "adder.decap_vcas is 5334.6 um2, above"),
         ("[adder.decap_vtail]\nw_um = 28.0", "[adder.decap_vtail]\nw_um = 6.9", "adder.decap_vtail.w_um = 6.9 is outside"),
-        ("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
-        ("[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 4", "[adder.tail]\nw_um = 30.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
+        ("[adder.tail]\nw_um = 60.0", "[adder.tail]\nw_um = \"wide\"", "adder.tail.w_um = 'wide' is not a number"),
+        ("[adder.tail]\nw_um = 60.0\nl_um = 0.5\nng = 12", "[adder.tail]\nw_um = 60.0\nl_um = 0.5\nng = 250", "adder.tail.ng"),
         ("[adder.cascode]", "[adder.other]", "missing table \\[adder.cascode\\]"),
-        ("[adder.cascode]\nw_um = 24.0\nl_um = 0.13\nng = 6\n", "[adder.cascode]\nw_um = 24.0\nl_um = 0.13\n",
+        ("[adder.cascode]\nw_um = 36.0\nl_um = 0.13\nng = 8\n", "[adder.cascode]\nw_um = 36.0\nl_um = 0.13\n",
          "missing key adder.cascode.ng"),
         ("[adder.hold]", "[adder.keep]", "missing table \\[adder.hold\\]"),
     ],

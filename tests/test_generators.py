@@ -88,7 +88,7 @@ def parameter(card, name):
 def test_sizes_in_metres(adder_netlist):
     slice_cards = instances(adder_netlist, "cml_adder_slice")
     tail = next(card for card in slice_cards if card[0] == "xmtail")
-    assert parameter(tail, "w") == pytest.approx(30e-6)
+    assert parameter(tail, "w") == pytest.approx(60e-6)
     assert parameter(tail, "l") == pytest.approx(0.5e-6)
     load = next(card for card in instances(adder_netlist, "cml_adder") if card[0].startswith("xrload2_p"))
     assert parameter(load, "l") == pytest.approx(4.79e-6)
@@ -98,7 +98,7 @@ def test_bad_sizing_fails_and_keeps_the_netlist(tmp_path):
     output = tmp_path / "cml_adder.spice"
     output.write_text("previous netlist\n")
     sizing = tmp_path / "sizing.toml"
-    sizing.write_text(SIZING.read_text().replace("[adder.tail]\nw_um = 30.0", "[adder.tail]\nw_um = 0.1"))
+    sizing.write_text(SIZING.read_text().replace("[adder.tail]\nw_um = 60.0", "[adder.tail]\nw_um = 0.1"))
     done = generate(sizing, output)
     assert done.returncode != 0
     assert "adder.tail.w_um" in done.stderr
@@ -113,11 +113,11 @@ def test_bench_sizes(tmp_path):
     )
     assert done.returncode == 0, done.stderr
     text = output.read_text()
-    assert ".param unit_current=0.0001" in text
-    assert ".param tail_w=3e-05 tail_l=5e-07 tail_ng=4" in text
+    assert ".param unit_current=0.00014" in text
+    assert ".param tail_w=6e-05 tail_l=5e-07 tail_ng=12" in text
 
-    # vcas diode 0.42 um at 25 uA, scaled to the 100 uA unit
-    assert ".param vcas_diode_w=1.68e-06 vcas_diode_l=1.3e-07" in text
+    # vcas diode 0.5 um at 25 uA, scaled to the 140 uA unit
+    assert ".param vcas_diode_w=2.8e-06 vcas_diode_l=1.3e-07" in text
 
 
 # Whole interpolator

@@ -32,10 +32,9 @@ CMIM_MAX_PF = 8.0
 class Targets:
     """Design targets of the weighted adder."""
 
-    # Unit current at twice the reference. At ss_hot a vcas that keeps both the tail and the
-    # cascode 60 mV above vdss exists only below about 125 uA, and 100 uA leaves a window of
-    # 46 mV. Wider devices gain less, because the cascode's vdss there stays near 170 mV.
-    unit_current_ua: float = 100.0
+    # Keep the unit current, because the adder settles a code step more slowly at less current
+    # (0.025 LSB at 125 uA and 0.060 LSB at 100 uA at ss_cold, extracted, against 0.0094 LSB)
+    unit_current_ua: float = 140.0
     load_ohm: float = 375.0
     load_width_um: float = 2.0
     pair_length_um: float = 0.26
@@ -44,14 +43,16 @@ class Targets:
     reference_offset_mv: float = 7.6
     reference_offset_dnl_lsb: float = 0.2
     # Square-law target for the cascode, kept low so that the cascode holds its margin above the
-    # steering switch drop. It gives 24 um, and more width barely lowers the cascode's vdss.
-    cascode_vdsat_v: float = 0.061
-    cascode_fingers: int = 6
-    # Draw the tail, the tail replica and the mirror in fingers of one width, because the PSP
-    # model gives a wider finger more current per um (5.4 against 5.0 um fingers cost the slice
-    # tails 3 % of their current). Every finger then carries the same current.
-    tail_fingers: int = 4
-    tail_finger_w_um: float = 7.5
+    # steering switch drop. It gives 36 um, and more width barely lowers the cascode's vdss at
+    # ss_hot, where it stays near 170 mV.
+    cascode_vdsat_v: float = 0.0585
+    cascode_fingers: int = 8
+    # Tail in fingers of 5 um, which the replica and the mirror nearly match. The PSP model gives
+    # a wider finger more current per um, so the finger count of each scales with its current.
+    # Twelve fingers and the 36 um cascode open a vcas window of 21 mV at ss_hot in which both
+    # keep 60 mV above vdss, where six fingers and 24 um left none (-19 mV).
+    tail_fingers: int = 12
+    tail_finger_w_um: float = 5.0
     tail_length_um: float = 0.5
     cascode_length_um: float = 0.13
     # Square-law transconductance factor, a round estimate for sg13_lv_nmos at ss_cold
@@ -103,10 +104,13 @@ class Targets:
     # Width of the vcas diode at the unit current, scaled to its branch current. It sets vcas
     # inside the window where the tail and the cascode keep their margins, nearest its middle at
     # ss_hot, where the window is narrowest.
-    cascode_diode_w_um: float = 1.68
+    cascode_diode_w_um: float = 2.8
     # Widen the replica cascode, which works in triode with its drain on vtail, so that the replica
     # tail sits at the slice tail's V_DS
     replica_cascode_width_ratio: float = 1.3
+    # Mirror cascode at a current density of its own. Scaled from the 36 um slice cascode it
+    # raised the mirror's V_DS, and the mirror current with the buffer current 2.6 % at ff_hot.
+    mirror_cascode_ua_per_um: float = 5.833
     startup_w_um: float = 0.5
     pmos_mirror_length_um: float = 0.5
     pmos_mirror_vdsat_v: float = 0.2
@@ -157,13 +161,8 @@ def saturation_voltage_v(current_ua, length_um, width_um, kprime_ua_per_v2):
 
 
 def tail_fingers_at(targets, current_ua):
-    """Tail fingers that carry a branch current at the unit current's finger current."""
-    count = targets.tail_fingers * current_ua / targets.unit_current_ua
-    if abs(count - round(count)) > 1e-9 or round(count) < 1:
-        raise SizingError(
-            f"{current_ua:g} uA is {count:g} tail fingers of the {targets.unit_current_ua:g} uA unit, not a whole number of one or more"
-        )
-    return int(round(count))
+    """Fingers of a tail copy for a branch current, the nearest whole count at the tail's finger current."""
+    return max(1, round(targets.tail_fingers * current_ua / targets.unit_current_ua))
 
 
 def decap_side_um(capacitance_pf):
@@ -190,7 +189,7 @@ def first_sizing(targets=Targets()):
     # Size the pairs for mismatch
     pair_w = pair_width_um(targets)
 
-    # Size the tail in fingers of the width that the replica and the mirror share
+    # Size the tail in fingers
     tail_w = targets.tail_fingers * targets.tail_finger_w_um
     tail_vdsat = saturation_voltage_v(targets.unit_current_ua, targets.tail_length_um, tail_w, targets.kprime_ua_per_v2)
 
@@ -307,7 +306,7 @@ def bias_sizing(targets, adder_cascode_w):
     )
     pmos_l = targets.pmos_mirror_length_um
     tail_l, cascode_l = targets.tail_length_um, targets.cascode_length_um
-    finger_w = targets.tail_finger_w_um
+    tail_w = targets.tail_fingers * targets.tail_finger_w_um
     replica_fingers, mirror_fingers = tail_fingers_at(targets, reference), tail_fingers_at(targets, mirror)
     buffer_unit_w = buffer_unit_width_um(targets)
     decap = decap_side_um(targets.buffer_decap_pf)
@@ -320,12 +319,12 @@ def bias_sizing(targets, adder_cascode_w):
             "buffer_bias_current_ua": buffer_bias,
             "total_current_ua": reference + mirror + cascode_bias + buffer_bias,
         },
-        "bias.tail_replica": device(replica_fingers * finger_w, tail_l, replica_fingers),
+        "bias.tail_replica": device(scaled(tail_w, unit, reference), tail_l, replica_fingers),
         "bias.cascode_replica": device(
             scaled(adder_cascode_w, unit, reference) * targets.replica_cascode_width_ratio, cascode_l, 2
         ),
-        "bias.mirror": device(mirror_fingers * finger_w, tail_l, mirror_fingers),
-        "bias.mirror_cascode": device(scaled(adder_cascode_w, unit, mirror), cascode_l, 1),
+        "bias.mirror": device(scaled(tail_w, unit, mirror), tail_l, mirror_fingers),
+        "bias.mirror_cascode": device(mirror / targets.mirror_cascode_ua_per_um, cascode_l, 1),
         "bias.startup": device(targets.startup_w_um, cascode_l, 1),
         "bias.pmos_diode": device(pmos_w, pmos_l, 1),
         "bias.pmos_vcas": device(scaled(pmos_w, mirror, cascode_bias), pmos_l, 1),

@@ -120,7 +120,7 @@ The interpolator_op bench holds code index 7 with every input at its crossing, w
 | interpolator_op.tail_cascode_margin_mv | least margin of the tails and cascodes | headroom, at least 60 mV at every corner |
 | interpolator_op.stack_margin_mv | least margin of the tails, cascodes and both devices of each on clock pair | headroom_low_supply at VDD 1.14 V and headroom_iref with iref at 45 and 55 uA, at least 0 mV at every corner |
 
-The closed switch works in triode by design, so its drop is printed but bounds nothing. The post script names on stderr the device that sets each figure, and it fails when any of the margins is missing or no number. The row supply_current_iref_high judges phase.supply_ma at ff_hot with iref at 55 uA, because the operating point holds one code and reads 0.6 to 0.8 % below the largest code mean of the phase bench.
+The closed switch works in triode by design, so its drop is printed but bounds nothing. The post script names on stderr the device that sets each figure, and it fails when any of the margins is missing or no number. The row supply_current_iref_high judges phase.supply_ma at ff_hot with iref at 55 uA, because the operating point holds one code and reads about 0.8 % below the largest code mean of the phase bench.
 
 The adder_op bench holds code 7 with both clock pairs at their crossing and prints V_DS less the saturation voltage (PSP vdss) of the tail, the cascode and the switch of two slices. It reads device parameters, so run it with `--schematic`. Give `--at vcas_level=0.80,0.85` to hold vcas at fixed levels in place of the replica.
 
