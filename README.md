@@ -12,7 +12,7 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | q_p, q_n | input | Q and Qbar, lagging I by 90 degrees |
 | sel0, sel1, sel2 | input | adder code, CMOS levels, sel2 the most significant bit |
 | sel3, sel4 | input | quadrant select, CMOS levels |
-| iref | input | bias reference current, 50 uA within 10 %, sourced from VDD into the pin, which sits at 0.24 to 0.44 V |
+| iref | input | bias reference current, 50 uA within 10 %, sourced from VDD into the pin, which sits at 0.22 to 0.43 V |
 | out_p, out_n | output | interpolated differential clock |
 | VDD, VSS | supply | 1.2 V and ground |
 

@@ -105,6 +105,193 @@ Run D holds code index 7 with every input at its crossing. The margins are V_DS 
 
 vcas lies inside the range that runs/adder-steering.md gives for each corner, 4 mV below its upper bound at ss_cold and 16 mV above its lower bound at ss_hot. The adder tail keeps at least 60 mV at every corner and the cascode 64.9 mV at ss_cold. At ss_hot the cascode keeps 27 mV, as with the bench replicas, where no vcas gives both devices 60 mV. The replica cascode works in triode, because its drain sits at vtail. Its tail therefore keeps 6 to 19 mV more margin than a slice tail at four corners and 33 mV less at ff_hot, and the slice tails carry 134 to 141 uA against 140 uA. The bias mirrors keep at least 85 mV and the buffer pairs at least 182 mV.
 
+### Headroom of the adder stack
+
+The adder cascode had almost no headroom hot and at low supply (finding R40 of the design review). The sizes below widen the tail and the cascode and lower vcas, so that the tail and the cascode keep 60 mV above vdss at every corner and every device of the stack stays in saturation at VDD 1.14 V and with iref within 10 %. The rows headroom, headroom_low_supply, headroom_iref and supply_current_iref_high in signoff/cml_interpolator.toml judge this.
+
+| Device | Before | After |
+|---|---|---|
+| Slice tail | 30/0.5 um, 6 fingers | 60/0.5 um, 12 fingers |
+| Slice cascode | 24/0.13 um, 6 fingers | 36/0.13 um, 8 fingers |
+| Tail replica | 10.714/0.5 um, 2 fingers | 21.429/0.5 um, 4 fingers |
+| Cascode replica | 11.143/0.13 um, 2 fingers | 16.714/0.13 um, 2 fingers |
+| Mirror | 5.357/0.5 um, 1 finger | 10.714/0.5 um, 2 fingers |
+| vcas diode | 0.339/0.13 um at 25 uA | 0.5/0.13 um at 25 uA |
+
+The unit current (140 uA), the switch (8/0.13 um), the clock pairs, the mirror cascode and the buffer keep their sizes.
+
+| Run | Command | Commit |
+|---|---|---|
+| I | `signoff sim signoff/cml_interpolator.toml interpolator_op --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, once as it stands, once with `--at vdd=1.14` and once with `--at iref=45u,55u` | f89a263, the sizes of a1cdb6e |
+| J | the same three runs | c2f57d3 |
+| K | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, history runs stopped | 864dff4 (the sizes of a1cdb6e) and c2f57d3 |
+| L | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner ff_hot --at iref=55u -j 3`, history run stopped | f89a263 and c2f57d3 |
+| M | `signoff sim signoff/cml_interpolator.toml adder_settle adder adder_op --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` | f89a263 and c2f57d3 |
+| N | `signoff run signoff/cml_interpolator.toml -j 3` | c2f57d3 |
+| O | interpolator_op, adder_settle and phase on copies of the tree with other sizes, while the sizes were chosen | c2f57d3 and its parents |
+
+Runs I and J print the margin of every stage. The margins are V_DS less the PSP vdss, in mV, and the worst stack is the least margin of the tail, the cascode and both devices of the on clock pair over the bit-0 and bit-2 slices (interpolator_op.stack_margin_mv). The two slices agree within 0.1 mV, and so do the two devices of a pair, so the tables give the bit-2 slice and one pair device. The switch works in triode, so its column gives its drop. The worst stack is set by the tail or the cascode in every case. Before the change it is below 0 mV at ss_hot with VDD 1.14 V and 6.4 mV at ss_hot with iref at 55 uA. After the change it is at least 68.0 mV at the five corners, 19.7 mV at VDD 1.14 V and 49.5 mV with iref 10 % off, each at ss_hot.
+
+#### Five corners, VDD 1.2 V, iref 50 uA
+
+| Corner | Design | vcas (V) | Tail | Cascode | Clock pair | Switch drop | Slice tail current (uA) | Worst stack |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.775 | 86.1 | 98.1 | 312.7 | 63.7 | 136.4 | 86.1 |
+| tt | after | 0.718 | 81.2 | 131.6 | 313.6 | 63.5 | 135.5 | 81.2 |
+| ss_cold | before | 0.853 | 102.1 | 65.7 | 397.9 | 58.9 | 134.3 | 65.7 |
+| ss_cold | after | 0.796 | 92.9 | 104.7 | 399.9 | 58.7 | 132.6 | 92.9 |
+| ss_hot | before | 0.817 | 76.8 | 27.1 | 264.4 | 70.7 | 137.0 | 27.1 |
+| ss_hot | after | 0.747 | 69.6 | 68.0 | 264.8 | 70.6 | 136.6 | 68.0 |
+| ff_cold | before | 0.732 | 94.1 | 156.3 | 332.9 | 60.0 | 136.3 | 94.1 |
+| ff_cold | after | 0.684 | 91.9 | 185.4 | 333.8 | 59.8 | 135.3 | 91.9 |
+| ff_hot | before | 0.688 | 72.5 | 114.4 | 197.1 | 69.4 | 141.2 | 72.5 |
+| ff_hot | after | 0.630 | 72.7 | 142.7 | 195.1 | 69.8 | 143.6 | 72.7 |
+
+| Corner | Design | Stage 1 tail | Stage 1 pair | Stage 2 tail | Stage 2 pair | Replica tail | Replica cascode | Mirror | PMOS vcas | PMOS vbuf | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 293.5 | 320.0 | 205.1 | 401.0 | 93.8 | -17.3 | 96.6 | 226.9 | 591.4 | 2.088 |
+| tt | after | 296.9 | 322.9 | 211.6 | 400.4 | 89.3 | -31.9 | 69.2 | 285.2 | 594.5 | 2.063 |
+| ss_cold | before | 243.1 | 433.5 | 170.4 | 497.8 | 121.0 | 88.5 | 111.0 | 178.3 | 552.8 | 1.974 |
+| ss_cold | after | 247.7 | 436.4 | 178.0 | 497.3 | 113.7 | 83.7 | 81.0 | 236.8 | 556.0 | 1.958 |
+| ss_hot | before | 228.5 | 295.3 | 137.2 | 379.5 | 83.8 | -68.7 | 90.4 | 142.3 | 534.9 | 2.073 |
+| ss_hot | after | 231.4 | 298.3 | 143.3 | 378.8 | 73.4 | -86.4 | 57.9 | 213.5 | 538.1 | 2.055 |
+| ff_cold | before | 350.3 | 318.8 | 260.5 | 400.6 | 99.7 | 0.4 | 103.2 | 298.5 | 644.1 | 2.129 |
+| ff_cold | after | 353.6 | 321.7 | 266.8 | 400.1 | 98.8 | -11.7 | 79.8 | 348.4 | 646.9 | 2.101 |
+| ff_hot | before | 337.4 | 182.2 | 234.8 | 276.4 | 39.7 | -143.9 | 85.5 | 273.1 | 627.9 | 2.247 |
+| ff_hot | after | 335.0 | 184.7 | 234.9 | 276.2 | 24.5 | -160.6 | 60.0 | 331.5 | 627.9 | 2.264 |
+
+#### VDD 1.14 V
+
+| Corner | Design | vcas (V) | Tail | Cascode | Clock pair | Switch drop | Slice tail current (uA) | Worst stack |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.772 | 79.8 | 48.5 | 307.8 | 63.4 | 135.9 | 48.5 |
+| tt | after | 0.716 | 75.5 | 81.9 | 308.8 | 63.2 | 134.9 | 75.5 |
+| ss_cold | before | 0.850 | 95.7 | 15.8 | 393.1 | 58.7 | 133.9 | 15.8 |
+| ss_cold | after | 0.794 | 87.6 | 54.2 | 395.1 | 58.4 | 132.1 | 54.2 |
+| ss_hot | before | 0.814 | 68.4 | -20.4 | 259.4 | 70.4 | 136.4 | -20.4 |
+| ss_hot | after | 0.745 | 62.7 | 19.7 | 259.9 | 70.3 | 135.9 | 19.7 |
+| ff_cold | before | 0.730 | 88.9 | 105.6 | 328.1 | 59.6 | 135.9 | 88.9 |
+| ff_cold | after | 0.682 | 87.1 | 134.8 | 329.1 | 59.5 | 134.8 | 87.1 |
+| ff_hot | before | 0.686 | 66.0 | 65.5 | 192.1 | 69.1 | 140.7 | 65.5 |
+| ff_hot | after | 0.628 | 66.6 | 93.7 | 190.2 | 69.4 | 142.9 | 66.6 |
+
+| Corner | Design | Stage 1 tail | Stage 1 pair | Stage 2 tail | Stage 2 pair | Replica tail | Replica cascode | Mirror | PMOS vcas | PMOS vbuf | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 241.9 | 321.8 | 160.8 | 395.3 | 92.0 | -15.3 | 90.6 | 169.4 | 532.4 | 2.051 |
+| tt | after | 245.4 | 324.6 | 167.4 | 394.7 | 87.8 | -30.4 | 63.9 | 227.2 | 535.6 | 2.025 |
+| ss_cold | before | 191.5 | 437.3 | 127.6 | 492.2 | 118.4 | 91.1 | 105.2 | 121.4 | 493.6 | 1.927 |
+| ss_cold | after | 196.3 | 440.0 | 135.2 | 491.6 | 111.9 | 85.7 | 76.1 | 179.2 | 497.0 | 1.913 |
+| ss_hot | before | 177.2 | 296.6 | 93.0 | 373.8 | 81.6 | -66.2 | 83.0 | 85.6 | 476.1 | 2.008 |
+| ss_hot | after | 180.3 | 299.6 | 99.4 | 373.0 | 72.0 | -84.7 | 51.7 | 155.9 | 479.4 | 2.019 |
+| ff_cold | before | 298.4 | 320.9 | 215.9 | 395.1 | 98.0 | 2.2 | 98.1 | 240.7 | 584.9 | 2.089 |
+| ff_cold | after | 301.9 | 323.6 | 222.2 | 394.6 | 97.4 | -10.2 | 75.3 | 290.3 | 587.7 | 2.061 |
+| ff_hot | before | 285.6 | 182.2 | 188.8 | 270.7 | 38.9 | -142.7 | 79.3 | 215.3 | 569.0 | 2.213 |
+| ff_hot | after | 283.5 | 184.7 | 189.1 | 270.5 | 24.0 | -159.7 | 54.5 | 273.5 | 569.1 | 2.228 |
+
+#### iref 45 uA
+
+| Corner | Design | vcas (V) | Tail | Cascode | Clock pair | Switch drop | Slice tail current (uA) | Worst stack |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.760 | 83.3 | 117.2 | 326.4 | 61.6 | 122.8 | 83.3 |
+| tt | after | 0.705 | 78.3 | 148.7 | 327.2 | 61.5 | 122.0 | 78.3 |
+| ss_cold | before | 0.839 | 98.8 | 84.8 | 413.8 | 56.7 | 120.8 | 84.8 |
+| ss_cold | after | 0.784 | 89.5 | 121.8 | 415.6 | 56.4 | 119.3 | 89.5 |
+| ss_hot | before | 0.799 | 74.2 | 48.9 | 279.0 | 68.8 | 123.4 | 48.9 |
+| ss_hot | after | 0.732 | 66.7 | 87.4 | 279.3 | 68.7 | 123.0 | 66.7 |
+| ff_cold | before | 0.718 | 91.1 | 174.4 | 345.7 | 57.6 | 122.7 | 91.1 |
+| ff_cold | after | 0.672 | 88.9 | 201.8 | 346.5 | 57.5 | 121.8 | 88.9 |
+| ff_hot | before | 0.671 | 70.3 | 135.1 | 208.7 | 67.3 | 127.3 | 70.3 |
+| ff_hot | after | 0.615 | 70.1 | 161.3 | 206.9 | 67.7 | 129.5 | 70.1 |
+
+| Corner | Design | Stage 1 tail | Stage 1 pair | Stage 2 tail | Stage 2 pair | Replica tail | Replica cascode | Mirror | PMOS vcas | PMOS vbuf | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 320.0 | 321.6 | 234.9 | 399.3 | 89.5 | -14.7 | 93.8 | 248.3 | 606.1 | 1.899 |
+| tt | after | 323.2 | 324.3 | 241.0 | 398.7 | 84.9 | -29.7 | 66.8 | 304.4 | 609.1 | 1.876 |
+| ss_cold | before | 269.7 | 434.6 | 199.1 | 497.0 | 116.2 | 92.6 | 107.5 | 198.5 | 565.7 | 1.807 |
+| ss_cold | after | 274.1 | 437.2 | 206.2 | 496.5 | 109.1 | 87.3 | 78.1 | 254.9 | 568.9 | 1.779 |
+| ss_hot | before | 258.5 | 296.3 | 170.4 | 377.2 | 78.9 | -66.8 | 87.5 | 167.1 | 552.9 | 1.886 |
+| ss_hot | after | 261.3 | 299.0 | 176.2 | 376.5 | 68.8 | -84.9 | 55.4 | 235.5 | 556.0 | 1.869 |
+| ff_cold | before | 374.3 | 321.3 | 288.1 | 399.4 | 95.5 | 3.9 | 100.2 | 318.2 | 656.8 | 1.937 |
+| ff_cold | after | 377.4 | 323.9 | 294.0 | 398.9 | 94.6 | -8.5 | 77.3 | 366.2 | 659.5 | 1.911 |
+| ff_hot | before | 364.7 | 184.2 | 266.6 | 274.1 | 35.8 | -142.6 | 83.1 | 296.9 | 645.5 | 2.048 |
+| ff_hot | after | 362.4 | 186.5 | 266.4 | 273.9 | 20.6 | -159.2 | 57.8 | 352.9 | 645.3 | 2.064 |
+
+#### iref 55 uA
+
+| Corner | Design | vcas (V) | Tail | Cascode | Clock pair | Switch drop | Slice tail current (uA) | Worst stack |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.789 | 88.6 | 80.0 | 298.6 | 65.6 | 149.9 | 80.0 |
+| tt | after | 0.730 | 83.9 | 115.4 | 299.6 | 65.5 | 149.0 | 83.9 |
+| ss_cold | before | 0.867 | 105.2 | 47.6 | 381.6 | 61.0 | 147.8 | 47.6 |
+| ss_cold | after | 0.808 | 96.1 | 88.4 | 383.8 | 60.8 | 146.0 | 88.4 |
+| ss_hot | before | 0.834 | 79.1 | 6.4 | 249.3 | 72.5 | 150.5 | 6.4 |
+| ss_hot | after | 0.761 | 72.3 | 49.5 | 249.8 | 72.4 | 150.1 | 49.5 |
+| ff_cold | before | 0.746 | 96.8 | 139.0 | 319.8 | 62.2 | 149.9 | 96.8 |
+| ff_cold | after | 0.695 | 94.8 | 169.9 | 320.9 | 62.0 | 148.8 | 94.8 |
+| ff_hot | before | 0.704 | 74.6 | 94.7 | 185.1 | 71.4 | 155.1 | 74.6 |
+| ff_hot | after | 0.644 | 75.1 | 124.9 | 182.9 | 71.8 | 157.6 | 75.1 |
+
+| Corner | Design | Stage 1 tail | Stage 1 pair | Stage 2 tail | Stage 2 pair | Replica tail | Replica cascode | Mirror | PMOS vcas | PMOS vbuf | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 267.7 | 318.5 | 176.4 | 402.5 | 97.9 | -19.9 | 99.2 | 206.6 | 577.5 | 2.275 |
+| tt | after | 271.3 | 321.7 | 183.3 | 401.8 | 93.3 | -34.2 | 71.4 | 267.0 | 580.7 | 2.248 |
+| ss_cold | before | 217.1 | 432.6 | 142.7 | 498.6 | 125.5 | 84.4 | 114.3 | 159.2 | 540.4 | 2.141 |
+| ss_cold | after | 222.0 | 435.7 | 150.8 | 498.0 | 118.1 | 80.2 | 83.7 | 219.7 | 543.9 | 2.102 |
+| ss_hot | before | 199.3 | 294.4 | 105.2 | 381.5 | 88.4 | -70.7 | 93.1 | 118.8 | 517.9 | 2.258 |
+| ss_hot | after | 202.3 | 297.7 | 111.7 | 380.8 | 77.8 | -88.0 | 60.2 | 192.6 | 521.2 | 2.239 |
+| ff_cold | before | 326.9 | 316.5 | 233.8 | 401.6 | 103.6 | -3.0 | 106.0 | 279.9 | 632.0 | 2.319 |
+| ff_cold | after | 330.4 | 319.6 | 240.5 | 401.1 | 102.7 | -14.7 | 82.2 | 331.6 | 634.9 | 2.289 |
+| ff_hot | before | 310.8 | 180.2 | 204.2 | 278.4 | 43.3 | -145.3 | 87.8 | 250.6 | 611.4 | 2.444 |
+| ff_hot | after | 308.4 | 182.9 | 204.4 | 278.1 | 28.1 | -162.0 | 62.0 | 311.3 | 611.4 | 2.462 |
+
+#### Choosing the sizes
+
+Run O held vcas at fixed levels from 0.58 to 0.92 V in 5 mV steps and took, at ss_hot, the lowest vcas at which the tail keeps 60 mV and the highest at which the cascode does. The window between them is negative when no vcas gives both. The replica and mirror fingers were scaled with the tail, so that the slice tails kept their current. Only the row marked committed is in the design.
+
+| Variant | vcas window at ss_hot (mV) | adder_settle at ss_cold, extracted (LSB) |
+|---|---|---|
+| before: tail 30 um in 6 fingers, cascode 24 um, switch 8 um, 140 uA | -19 | 0.0094 |
+| switch 12 um | +6 | |
+| switch 16 um | +20 | |
+| tail 45 um in 9, cascode 36 um | +11 | |
+| tail 45 um in 9, cascode 36 um in 9, switch 10 um | +28 | 0.0083 |
+| tail 60 um in 12, cascode 24 um | +11 | 0.0099 |
+| tail 60 um in 12, cascode 36 um in 9 | +21 | 0.0100 |
+| unit current 125 uA, tail 30 um in 5 | +2 | 0.0275 |
+| unit current 100 uA, tail 30 um in 4 | +46 | 0.0601 |
+| tail 60 um in 12, cascode 36 um in 8 (committed) | +21 | 0.0114 |
+
+A lower unit current gives the most window, because every overdrive and the switch drop fall with it, but the adder then settles a code step too slowly. With the geometry unchanged, 125 uA read 0.0251 LSB and 100 uA 0.0602 LSB at ss_cold, against the 0.02 LSB of the row adder_settle. The cascode's vdss at ss_hot stays near 170 mV whatever its width, so a wider cascode gains little, and a wider switch adds capacitance to the pair sources, which runs/adder-steering.md keeps small for settling. The committed variant doubles the tail, which opens the most window below the switch, and widens the cascode by half. It keeps the switch at 8 um.
+
+The window at ss_hot is 0.736 to 0.757 V, and the 0.5 um diode puts vcas at 0.747 V there, 11 mV above its lower and 10 mV below its upper bound. At the other corners the windows are wide (89 mV at ss_cold, 108 mV at tt, 112 mV at ff_hot and 179 mV at ff_cold), and vcas lies at least 16 mV inside each. The mirror cascode keeps 4.286 um. Scaled with the 36 um cascode it raised the mirror's V_DS and with it the mirror and buffer currents by 2.6 % at ff_hot, and the supply with iref at 55 uA read 2.511 mA in the phase bench at ff_hot (run O).
+
+#### Supply with iref 10 % high
+
+Run L reads phase.supply_ma, the largest mean supply current of a code, at ff_hot with iref at 55 uA. The operating point of run I and J holds one code and reads less.
+
+| Design | phase.supply_ma (mA) | interpolator_op.supply_ma (mA) |
+|---|---|---|
+| before | 2.463 | 2.444 |
+| after | 2.481 | 2.462 |
+
+The row supply_current_iref_high therefore judges phase.supply_ma. The after design meets 2.5 mA by 19 uA, against 37 uA before, because the wider tail sits at a higher V_DS than its replica at ff_hot and carries 1.6 % more current there.
+
+#### Phase figures and the adder
+
+Run K gives the CI form of the phase bench.
+
+| Corner | DNL before (LSB) | DNL after (LSB) | INL before (LSB) | INL after (LSB) | Corner pair before (LSB) | Corner pair after (LSB) | Swing before (mVpp) | Swing after (mVpp) | Supply before (mA) | Supply after (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.338 | 0.334 | 0.391 | 0.385 | 0.015 | 0.016 | 538.4 | 528.9 | 2.119 | 2.093 |
+| ss_cold | 0.348 | 0.340 | 0.410 | 0.404 | 0.010 | 0.011 | 559.2 | 547.1 | 2.014 | 1.980 |
+| ss_hot | 0.269 | 0.268 | 0.266 | 0.262 | 0.040 | 0.040 | 547.4 | 539.3 | 2.096 | 2.077 |
+| ff_cold | 0.422 | 0.417 | 0.492 | 0.481 | 0.003 | 0.003 | 518.4 | 509.2 | 2.164 | 2.136 |
+| ff_hot | 0.323 | 0.320 | 0.348 | 0.344 | 0.020 | 0.021 | 487.9 | 490.5 | 2.264 | 2.281 |
+
+Runs M and N give the adder figures. On the extracted cell (run N) adder_settle reads 0.0085, 0.0114, 0.0074, 0.0128 and 0.0126 LSB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 0.0092, 0.0095, 0.0078, 0.0127 and 0.0123 LSB in runs/adder-steering.md, and DRC, LVS and pex of cml_adder pass. The cell measures 141.62 by 65.61 um. The adder DNL, INL and swing on the schematic (run M) move by less than 0.013 LSB and 1.3 mVpp at every corner.
+
+In run N the operating point of the phase bench failed in two of its runs, mismatch sample 7 at tt and the history run at ss_hot ("Transient op failed, timestep too small", trouble with node iref), so the mismatch rows and the row history gave no value. Copies of both decks with `.options rshunt=1e9 reltol=1e-4` in place of `.options rshunt=1e12` found their operating point. The same change made interpolator_op find every one of 195 points of supply, reference and corner, where 1 Tohm and the default reltol missed 1 to 3.
+
 ## Bias nets through the code steps
 
 Run E averages each bias net over the measured period of every code of the CI form, whose steps include the 4 to 3 and 7 to 0 steps and every quadrant change.
