@@ -21,10 +21,13 @@ vsel3 sel3 0 0
 vsel4 sel4 0 0
 
 * Start the operating point near the bias point, because from zero the bias loop carries no
-* current. Shunt every node with 1 Tohm, because gate-only nets such as the selector outputs
-* float while the Newton steps pass through states with the gates off, and some mismatch
-* samples then find no operating point. The shunts draw at most 1.2 pA a node.
-.options rshunt=1e12
+* current. Shunt every node with 1 Gohm, because gate-only nets such as the selector outputs
+* float while the Newton steps pass through states with the gates off. The shunts draw at most
+* 1.2 nA a node. With 1 Tohm the inner node of each cap_cmim, behind its 55 mohm series
+* resistor, was so badly conditioned that the supply current at one point read 2.223 or
+* 2.310 mA as reltol went from 1e-4 to 1e-5. Tighten reltol as well, because at the default of
+* 1e-3 Newton found no operating point at 1 to 3 of 195 points of supply, reference and corner.
+.options rshunt=1e9 reltol=1e-4
 .nodeset v(iref)=0.4 v(xdut.vcas)=0.8 v(xdut.vbuf)=0.42
 
 * Device under test
@@ -50,6 +53,20 @@ let margin = 1000 * (@n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[vds] - @n.xdut
 let current = 1e6 * @n.xdut.xadder.xslice2_0.xmcas.nsg13_lv_nmos[ids]
 echo "adder_slice2_cascode_margin_mv = $&margin"
 echo "adder_slice2_cascode_current_ua = $&current"
+
+* Margins of the on clock pair, both devices at the crossing, and the drop of the closed switch
+let margin = 1000 * (@n.xdut.xadder.xslice0_0.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice0_0.xm1p.nsg13_lv_nmos[vdss])
+echo "adder_slice0_pair_p_margin_mv = $&margin"
+let margin = 1000 * (@n.xdut.xadder.xslice0_0.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice0_0.xm1n.nsg13_lv_nmos[vdss])
+echo "adder_slice0_pair_n_margin_mv = $&margin"
+let drop = 1000 * @n.xdut.xadder.xslice0_0.xmsw1.nsg13_lv_nmos[vds]
+echo "adder_slice0_switch_drop_mv = $&drop"
+let margin = 1000 * (@n.xdut.xadder.xslice2_0.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice2_0.xm1p.nsg13_lv_nmos[vdss])
+echo "adder_slice2_pair_p_margin_mv = $&margin"
+let margin = 1000 * (@n.xdut.xadder.xslice2_0.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xadder.xslice2_0.xm1n.nsg13_lv_nmos[vdss])
+echo "adder_slice2_pair_n_margin_mv = $&margin"
+let drop = 1000 * @n.xdut.xadder.xslice2_0.xmsw1.nsg13_lv_nmos[vds]
+echo "adder_slice2_switch_drop_mv = $&drop"
 let margin = 1000 * (@n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[vdss])
 let current = 1e6 * @n.xdut.xbuffer1.xmtail.nsg13_lv_nmos[ids]
 echo "stage1_tail_margin_mv = $&margin"

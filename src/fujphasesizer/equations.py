@@ -32,6 +32,8 @@ CMIM_MAX_PF = 8.0
 class Targets:
     """Design targets of the weighted adder."""
 
+    # Keep the unit current, because the adder settles a code step more slowly at less current
+    # (0.025 LSB at 125 uA and 0.060 LSB at 100 uA at ss_cold, extracted, against 0.0094 LSB)
     unit_current_ua: float = 140.0
     load_ohm: float = 375.0
     load_width_um: float = 2.0
@@ -40,13 +42,17 @@ class Targets:
     # Behavioural estimate: 7.6 mV of pair offset spread adds 0.2 LSB of DNL
     reference_offset_mv: float = 7.6
     reference_offset_dnl_lsb: float = 0.2
-    pair_source_v: float = 0.335
-    cascode_vds_v: float = 0.15
     # Square-law target for the cascode, kept low so that the cascode holds its margin above the
-    # steering switch drop at ss_cold
-    cascode_vdsat_v: float = 0.072
-    cascode_fingers: int = 6
-    tail_margin_v: float = 0.06
+    # steering switch drop. It gives 36 um, and more width barely lowers the cascode's vdss at
+    # ss_hot, where it stays near 170 mV.
+    cascode_vdsat_v: float = 0.0585
+    cascode_fingers: int = 8
+    # Tail in fingers of 5 um, which the replica and the mirror nearly match. The PSP model gives
+    # a wider finger more current per um, so the finger count of each scales with its current.
+    # Twelve fingers and the 36 um cascode open a vcas window of 21 mV at ss_hot in which both
+    # keep 60 mV above vdss, where six fingers and 24 um left none (-19 mV).
+    tail_fingers: int = 12
+    tail_finger_w_um: float = 5.0
     tail_length_um: float = 0.5
     cascode_length_um: float = 0.13
     # Square-law transconductance factor, a round estimate for sg13_lv_nmos at ss_cold
@@ -100,8 +106,8 @@ class Targets:
     buffer_pair_fingers: int = 4
     buffer_load_width_um: float = 1.0
     buffer_tail_length_um: float = 0.5
-    # Buffer tails run denser than the adder tail, which keeps stage 2 under the width limit
-    buffer_tail_density_ratio: float = 1.5
+    # Buffer tails at a current density of their own, which keeps stage 2 under the width limit
+    buffer_tail_density_ua_per_um: float = 7.0
 
     # Bias generator
     reference_current_ua: float = 50.0
@@ -109,11 +115,15 @@ class Targets:
     cascode_bias_current_ua: float = 25.0
     buffer_bias_current_ua: float = 35.0
     # Width of the vcas diode at the unit current, scaled to its branch current. It sets vcas
-    # inside the window where the tail and the cascode keep their margins.
-    cascode_diode_w_um: float = 1.9
+    # inside the window where the tail and the cascode keep their margins, nearest its middle at
+    # ss_hot, where the window is narrowest.
+    cascode_diode_w_um: float = 2.8
     # Widen the replica cascode, which works in triode with its drain on vtail, so that the replica
     # tail sits at the slice tail's V_DS
     replica_cascode_width_ratio: float = 1.3
+    # Mirror cascode at a current density of its own. Scaled from the 36 um slice cascode it
+    # raised the mirror's V_DS, and the mirror current with the buffer current 2.6 % at ff_hot.
+    mirror_cascode_ua_per_um: float = 5.833
     startup_w_um: float = 0.5
     pmos_mirror_length_um: float = 0.5
     pmos_mirror_vdsat_v: float = 0.2
@@ -158,6 +168,16 @@ def saturation_width_um(current_ua, length_um, vdsat_v, kprime_ua_per_v2):
     return 2.0 * current_ua * length_um / (kprime_ua_per_v2 * vdsat_v**2)
 
 
+def saturation_voltage_v(current_ua, length_um, width_um, kprime_ua_per_v2):
+    """Square-law saturation voltage of a width."""
+    return math.sqrt(2.0 * current_ua * length_um / (kprime_ua_per_v2 * width_um))
+
+
+def tail_fingers_at(targets, current_ua):
+    """Fingers of a tail copy for a branch current, the nearest whole count at the tail's finger current."""
+    return max(1, round(targets.tail_fingers * current_ua / targets.unit_current_ua))
+
+
 def decap_side_um(capacitance_pf):
     """Side of a square cap_cmim that holds its value at the low corner."""
     density = CMIM_FF_PER_UM2 * CMIM_LOW_FACTOR
@@ -182,12 +202,9 @@ def first_sizing(targets=Targets()):
     # Size the pairs for mismatch
     pair_w = pair_width_um(targets)
 
-    # Size the tail for headroom
-    tail_vds = targets.pair_source_v - targets.cascode_vds_v
-    tail_vdsat = tail_vds - targets.tail_margin_v
-    tail_w = round_up(
-        saturation_width_um(targets.unit_current_ua, targets.tail_length_um, tail_vdsat, targets.kprime_ua_per_v2), 1.0
-    )
+    # Size the tail in fingers
+    tail_w = targets.tail_fingers * targets.tail_finger_w_um
+    tail_vdsat = saturation_voltage_v(targets.unit_current_ua, targets.tail_length_um, tail_w, targets.kprime_ua_per_v2)
 
     # Size the steering cascodes
     cascode_w = round_up(
@@ -207,7 +224,7 @@ def first_sizing(targets=Targets()):
             "pair_offset_mv": round(pair_offset_mv(pair_w, targets.pair_length_um), 2),
             "tail_vdsat_mv": round(1000 * tail_vdsat, 1),
         },
-        "adder.tail": device(tail_w, targets.tail_length_um, fingers(tail_w, targets.finger_width_um)),
+        "adder.tail": device(tail_w, targets.tail_length_um, targets.tail_fingers),
         "adder.cascode": device(cascode_w, targets.cascode_length_um, targets.cascode_fingers),
         "adder.pair": device(pair_w, targets.pair_length_um, fingers(pair_w, targets.finger_width_um)),
         "adder.load": {
@@ -231,8 +248,8 @@ def first_sizing(targets=Targets()):
         # the outputs and splits the two codes of a corner pair
         "neutraliser": device(7 * pair_w, targets.pair_length_um, 7 * fingers(pair_w, targets.finger_width_um)),
         **selector_sizing(targets),
-        **buffer_sizing(targets, tail_w),
-        **bias_sizing(targets, tail_w, cascode_w),
+        **buffer_sizing(targets),
+        **bias_sizing(targets, cascode_w),
     }
 
 
@@ -263,16 +280,15 @@ def selector_sizing(targets):
     }
 
 
-def buffer_unit_width_um(targets, adder_tail_w):
+def buffer_unit_width_um(targets):
     """Width of the buffer bias diode, the unit of the buffer tails."""
-    unit_w = scaled(adder_tail_w, targets.unit_current_ua, targets.buffer_bias_current_ua)
-    return unit_w / targets.buffer_tail_density_ratio
+    return targets.buffer_bias_current_ua / targets.buffer_tail_density_ua_per_um
 
 
-def buffer_sizing(targets, adder_tail_w):
+def buffer_sizing(targets):
     """Sizes of the two output buffer stages."""
-    # Scale the buffer tails from the adder tail's current density
-    unit_w = buffer_unit_width_um(targets, adder_tail_w)
+    # Scale the buffer tails from the bias diode's current density
+    unit_w = buffer_unit_width_um(targets)
     sizing = {}
     stages = (
         ("stage1", targets.buffer_stage1_current_ua, targets.buffer_stage1_load_ohm),
@@ -294,7 +310,7 @@ def buffer_sizing(targets, adder_tail_w):
     return sizing
 
 
-def bias_sizing(targets, adder_tail_w, adder_cascode_w):
+def bias_sizing(targets, adder_cascode_w):
     """Sizes of the bias generator."""
     unit = targets.unit_current_ua
     reference = targets.reference_current_ua
@@ -309,7 +325,9 @@ def bias_sizing(targets, adder_tail_w, adder_cascode_w):
     )
     pmos_l = targets.pmos_mirror_length_um
     tail_l, cascode_l = targets.tail_length_um, targets.cascode_length_um
-    buffer_unit_w = buffer_unit_width_um(targets, adder_tail_w)
+    tail_w = targets.tail_fingers * targets.tail_finger_w_um
+    replica_fingers, mirror_fingers = tail_fingers_at(targets, reference), tail_fingers_at(targets, mirror)
+    buffer_unit_w = buffer_unit_width_um(targets)
     decap = decap_side_um(targets.buffer_decap_pf)
     supply_decap = decap_side_um(targets.supply_decap_pf)
     return {
@@ -320,12 +338,12 @@ def bias_sizing(targets, adder_tail_w, adder_cascode_w):
             "buffer_bias_current_ua": buffer_bias,
             "total_current_ua": reference + mirror + cascode_bias + buffer_bias,
         },
-        "bias.tail_replica": device(scaled(adder_tail_w, unit, reference), tail_l, 2),
+        "bias.tail_replica": device(scaled(tail_w, unit, reference), tail_l, replica_fingers),
         "bias.cascode_replica": device(
             scaled(adder_cascode_w, unit, reference) * targets.replica_cascode_width_ratio, cascode_l, 2
         ),
-        "bias.mirror": device(scaled(adder_tail_w, unit, mirror), tail_l, 1),
-        "bias.mirror_cascode": device(scaled(adder_cascode_w, unit, mirror), cascode_l, 1),
+        "bias.mirror": device(scaled(tail_w, unit, mirror), tail_l, mirror_fingers),
+        "bias.mirror_cascode": device(mirror / targets.mirror_cascode_ua_per_um, cascode_l, 1),
         "bias.startup": device(targets.startup_w_um, cascode_l, 1),
         "bias.pmos_diode": device(pmos_w, pmos_l, 1),
         "bias.pmos_vcas": device(scaled(pmos_w, mirror, cascode_bias), pmos_l, 1),
