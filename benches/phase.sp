@@ -63,10 +63,11 @@ vqn_wire q_n_source q_n 0
 
 * Start the operating point near its solution for index 0 or 7 with I and Q low, because from
 * zero the bias loop carries no current and the gmin and source stepping of some mismatch
-* samples fail. Shunt every node with 1 Tohm, because gate-only nets such as the selector
-* outputs float while the Newton steps pass through states with the gates off. The shunts draw
-* at most 1.2 pA a node.
-.options rshunt=1e12
+* samples fail. Shunt every node with 1 Gohm, because gate-only nets such as the selector
+* outputs float while the Newton steps pass through states with the gates off. With the 60 um
+* slice tails 1 Tohm left some runs to the transient operating point and two with none. The
+* shunts draw at most 1.2 nA a node.
+.options rshunt=1e9
 .nodeset v(iref)=0.4 v(xdut.vcas)=0.8 v(xdut.vbuf)=0.42
 .nodeset v(xdut.clk1_p)=0.9 v(xdut.clk1_n)=1.2 v(xdut.clk2_p)=0.9 v(xdut.clk2_n)=1.2
 .nodeset v(xdut.adder_p)=0.83 v(xdut.adder_n)=1.2 v(xdut.stage1_p)=0.7 v(xdut.stage1_n)=1.2

@@ -57,7 +57,7 @@ vsel3 sel3 0 pwl(0 0 {settle} 0 {settle+slew} {vdd} {settle+window} {vdd} {settl
 vsel4 sel4 0 pwl(0 0 {settle+2*window} 0 {settle+2*window+slew} {vdd} {settle+3*window} {vdd} {settle+3*window+slew} 0)
 
 * Start the operating point near its solution, as in the phase bench, here with clk1 and clk2 high
-.options rshunt=1e12
+.options rshunt=1e9
 .nodeset v(iref)=0.4 v(xdut.vcas)=0.8 v(xdut.vbuf)=0.42
 .nodeset v(xdut.clk1_p)=1.2 v(xdut.clk1_n)=0.9 v(xdut.clk2_p)=1.2 v(xdut.clk2_n)=0.9
 .nodeset v(xdut.adder_p)=1.2 v(xdut.adder_n)=0.83 v(xdut.stage1_p)=1.2 v(xdut.stage1_n)=0.7

@@ -246,15 +246,15 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
    * - R39
      - The select drivers make before they break. A rising sel3 turns the new selector path on 141 to 162 ps before the old one turns off, which shorts I to Ibar. Behind 750 ohm the CI form at tt read DNL 0.698 and corner pair 0.428 LSB.
      - breaks dnl and corner_pair with a real driver
-     - Break-before-make select drivers, checked at the five corners with the inputs behind the divider's output resistance.
-     - the work item on select drivers and headroom
-     - open
+     - Each select driver makes an enable per selector path with a cross-coupled pair of NOR gates, and each NOR waits for the other path's NMOS-gate net, the last of that path to turn off. Each path has its own PMOS-gate and NMOS-gate nets.
+     - benches/select_step.sp and the stretch row select_gap: the new path leaves its off rail 57 to 98 ps after the old path is off, for both edges of sel3 and sel4 at the five corners, where the old drivers overlapped by 229 to 349 ps. The peak input current at a quadrant change fell from 1.05 to 1.75 mA to 0.49 to 0.75 mA, and the charge from 139 to 196 fC to 50 to 53 fC (runs/interpolator-schematic.md, quadrant select drivers). Behind 750 ohm the CI form now misses the corner pair row at ss_hot, ff_cold and ff_hot (0.262 to 0.273 LSB), from index 16 alone, which follows the step where both selectors switch and all seven slices move onto the switching clock, because the clock lines float between break and make. The nominal order behind 750 ohm is unchanged.
+     - closed on the schematic for the overlap, open for the 15 to 16 step behind 750 ohm
    * - R40
      - The adder cascode has no headroom hot or at low supply: 27 mV above vdss at ss_hot, 6.4 mV with iref at 55 uA and -20.5 mV at VDD 1.14 V. With iref at 55 uA the supply at ff_hot is 2.463 mA.
      - costs tail accuracy at a crossing, and supply margin
-     - Tail and cascode at least 60 mV above vdss at the five corners, and every stack device in saturation at VDD 1.14 V and with iref within 10 %.
-     - the work item on select drivers and headroom, with interpolator_op at those conditions
-     - open
+     - The slice tail is 60/0.5 um in 12 fingers and the cascode 36/0.13 um in 8, with the tail replica and mirror scaled with the tail and the vcas diode at 0.5/0.13 um, which opens a vcas window at ss_hot where there was none. A lower unit current opened more but cost the extracted adder its one-period settling (0.060 LSB at 100 uA).
+     - interpolator_op and the stretch rows headroom, headroom_low_supply and headroom_iref (runs/interpolator-schematic.md, operating point): tail and cascode keep 68.0 mV at worst (ss_hot), the stack 19.7 mV at VDD 1.14 V and 49.5 mV with iref at 55 uA, both at ss_hot. With iref at 55 uA the supply at ff_hot is 2.481 mA, judged by the row supply_current_iref_high.
+     - closed on the schematic
    * - R41
      - The CI count left out the adder settling bench, the adder bench and the true cost of a history run, so the interpolator's sign-off came to about 47 minutes on 2 cores against 40.
      - breaks the 60-minute CI limit

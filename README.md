@@ -31,8 +31,9 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Operating point testbench, headroom margins of the stack | benches/adder_op.sp | built |
 | Bench bias replicas | benches/adder_bias.spi | built |
 | Wiring capacitance and simulation cost readers | src/fujphasesizer/wiring.py, src/fujphasesizer/rusage.py | built |
-| Whole interpolator netlist: quadrant selectors and their drivers, adder, feedthrough neutraliser, two-stage output buffer, bias generator, supply decoupling | generators/cml_interpolator.py | built, not laid out |
+| Whole interpolator netlist: quadrant selectors and their break-before-make drivers, adder, feedthrough neutraliser, two-stage output buffer, bias generator, supply decoupling | generators/cml_interpolator.py | built, not laid out |
 | Phase testbench, all 32 codes in one transient, with the FFT cross-check and the history form | benches/phase.sp, benches/phase_codes.spi, benches/phase_post.py, generators/phase_codes.py | built |
+| Select-step testbench, gap between the select gate edges and the input charge at a quadrant change | benches/select_step.sp, benches/select_step_post.py | built |
 | Interpolator operating point testbench, headroom of every stage | benches/interpolator_op.sp, benches/interpolator_op_post.py | built |
 | Mixed view, the whole interpolator with the extracted adder | generators/mixed_view.py | built, study only |
 | Divider | | not built |
@@ -112,6 +113,12 @@ The deck prints, for each window, the code index that the select lines hold, the
 The settling figure is the error that a bench with one settling period would make, and no row judges it. The post script stops, and the run fails, when the common offset exceeds 1 LSB, because then the crossings were taken on the wrong edge. Above 0.3 LSB of difference it only sets fft_flag and names the code on stderr, because a code that has not settled in its measured period legitimately separates the two methods.
 
 With `--at history=1` the bench sweeps the 32 codes twice in nominal order, so that no step exceeds one position, and prints phase.history_lsb, phase.history_code and phase.history_supply_pct. The rows history and history_supply judge them. With `--at window=20n` it dwells 20 ns on every code and measures the last period. `.venv/bin/python benches/phase_post.py --compare A B` pairs the codes of two run folders by index and prints their largest difference, their common offset, and the largest difference left once that offset is removed. Give `--samples 0` to `signoff sim` while you work on the phase bench, since its mismatch rows otherwise add 30 sample runs at tt.
+
+With `--at nominal=1` the bench sweeps the 32 codes once in nominal order. At a corner pair it takes the code of the quadrant before first, so a selector switches alone on the clock that carries no weight. Add `--at window=1n` for the two-period form of runs/settling.md. With `--at rsource=750` each input comes through a 750 ohm resistor, a stand-in for the divider's output. The reference crossing is then still taken at the source. The sign-off runs keep the ideal sources of the specification.
+
+The select_step bench holds every input static and code 4 on sel0 to sel2, and steps sel3 and sel4 up and down. Its post script prints, for each of the four edges, the gap between the last gate of the old selector path reaching its off rail and the first gate of the new path leaving it (negative for an overlap), the peak current and the charge that the switching input pair delivers, and the least differential at its pins. The least gap is select_step.gap_ps. It takes `--at rsource=750` as well.
+
+The rows select_gap, headroom, headroom_low_supply and headroom_iref are stretch rows while the interpolator is not laid out. `signoff run` prints their figures at every corner and names the corner of a miss, but they gate nothing yet, because a row on the interpolator fails on its extracted item until the layout exists and the pending list takes no new row. The headroom rows read device parameters, which an extracted netlist does not name.
 
 The interpolator_op bench holds code index 7 with every input at its crossing, where the pair sources sit lowest, and prints the V_DS margin above saturation (PSP vdss) and the current of the adder, buffer and bias devices, the drop of each closed steering switch, the bias voltages and the supply current. It reads device parameters, so run it with `--schematic`. Its post script prints the least margins of the adder stack over the bit-0 and bit-2 slices:
 

@@ -122,15 +122,15 @@ The unit current (140 uA), the switch (8/0.13 um), the clock pairs, the mirror c
 
 | Run | Command | Commit |
 |---|---|---|
-| I | `signoff sim signoff/cml_interpolator.toml interpolator_op --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, once as it stands, once with `--at vdd=1.14` and once with `--at iref=45u,55u` | f89a263, the sizes of a1cdb6e |
-| J | the same three runs | c2f57d3 |
-| K | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, history runs stopped | 864dff4 (the sizes of a1cdb6e) and c2f57d3 |
-| L | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner ff_hot --at iref=55u -j 3`, history run stopped | f89a263 and c2f57d3 |
-| M | `signoff sim signoff/cml_interpolator.toml adder_settle adder adder_op --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` | f89a263 and c2f57d3 |
-| N | `signoff run signoff/cml_interpolator.toml -j 3` | c2f57d3 |
-| O | interpolator_op, adder_settle and phase on copies of the tree with other sizes, while the sizes were chosen | c2f57d3 and its parents |
+| P | `signoff sim signoff/cml_interpolator.toml interpolator_op --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, once as it stands, once with `--at vdd=1.14` and once with `--at iref=45u,55u` | f89a263, the sizes of a1cdb6e |
+| Q | the same three runs | c2f57d3 |
+| R | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, history runs stopped | 864dff4 (the sizes of a1cdb6e) and c2f57d3 |
+| S | `signoff sim signoff/cml_interpolator.toml phase --schematic --samples 0 --corner ff_hot --at iref=55u -j 3`, history run stopped | f89a263 and c2f57d3 |
+| T | `signoff sim signoff/cml_interpolator.toml adder_settle adder adder_op --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` | f89a263 and c2f57d3 |
+| U | `signoff run signoff/cml_interpolator.toml -j 3` | c2f57d3 |
+| V | interpolator_op, adder_settle and phase on copies of the tree with other sizes, while the sizes were chosen | c2f57d3 and its parents |
 
-Runs I and J print the margin of every stage. The margins are V_DS less the PSP vdss, in mV, and the worst stack is the least margin of the tail, the cascode and both devices of the on clock pair over the bit-0 and bit-2 slices (interpolator_op.stack_margin_mv). The two slices agree within 0.1 mV, and so do the two devices of a pair, so the tables give the bit-2 slice and one pair device. The switch works in triode, so its column gives its drop. The worst stack is set by the tail or the cascode in every case. Before the change it is below 0 mV at ss_hot with VDD 1.14 V and 6.4 mV at ss_hot with iref at 55 uA. After the change it is at least 68.0 mV at the five corners, 19.7 mV at VDD 1.14 V and 49.5 mV with iref 10 % off, each at ss_hot.
+Runs P and Q print the margin of every stage. The margins are V_DS less the PSP vdss, in mV, and the worst stack is the least margin of the tail, the cascode and both devices of the on clock pair over the bit-0 and bit-2 slices (interpolator_op.stack_margin_mv). The two slices agree within 0.1 mV, and so do the two devices of a pair, so the tables give the bit-2 slice and one pair device. The switch works in triode, so its column gives its drop. The worst stack is set by the tail or the cascode in every case. Before the change it is below 0 mV at ss_hot with VDD 1.14 V and 6.4 mV at ss_hot with iref at 55 uA. After the change it is at least 68.0 mV at the five corners, 19.7 mV at VDD 1.14 V and 49.5 mV with iref 10 % off, each at ss_hot.
 
 #### Five corners, VDD 1.2 V, iref 50 uA
 
@@ -246,7 +246,7 @@ Runs I and J print the margin of every stage. The margins are V_DS less the PSP 
 
 #### Choosing the sizes
 
-Run O held vcas at fixed levels from 0.58 to 0.92 V in 5 mV steps and took, at ss_hot, the lowest vcas at which the tail keeps 60 mV and the highest at which the cascode does. The window between them is negative when no vcas gives both. The replica and mirror fingers were scaled with the tail, so that the slice tails kept their current. Only the row marked committed is in the design.
+Run V held vcas at fixed levels from 0.58 to 0.92 V in 5 mV steps and took, at ss_hot, the lowest vcas at which the tail keeps 60 mV and the highest at which the cascode does. The window between them is negative when no vcas gives both. The replica and mirror fingers were scaled with the tail, so that the slice tails kept their current. Only the row marked committed is in the design.
 
 | Variant | vcas window at ss_hot (mV) | adder_settle at ss_cold, extracted (LSB) |
 |---|---|---|
@@ -263,11 +263,11 @@ Run O held vcas at fixed levels from 0.58 to 0.92 V in 5 mV steps and took, at s
 
 A lower unit current gives the most window, because every overdrive and the switch drop fall with it, but the adder then settles a code step too slowly. With the geometry unchanged, 125 uA read 0.0251 LSB and 100 uA 0.0602 LSB at ss_cold, against the 0.02 LSB of the row adder_settle. The cascode's vdss at ss_hot stays near 170 mV whatever its width, so a wider cascode gains little, and a wider switch adds capacitance to the pair sources, which runs/adder-steering.md keeps small for settling. The committed variant doubles the tail, which opens the most window below the switch, and widens the cascode by half. It keeps the switch at 8 um.
 
-The window at ss_hot is 0.736 to 0.757 V, and the 0.5 um diode puts vcas at 0.747 V there, 11 mV above its lower and 10 mV below its upper bound. At the other corners the windows are wide (89 mV at ss_cold, 108 mV at tt, 112 mV at ff_hot and 179 mV at ff_cold), and vcas lies at least 16 mV inside each. The mirror cascode keeps 4.286 um. Scaled with the 36 um cascode it raised the mirror's V_DS and with it the mirror and buffer currents by 2.6 % at ff_hot, and the supply with iref at 55 uA read 2.511 mA in the phase bench at ff_hot (run O).
+The window at ss_hot is 0.736 to 0.757 V, and the 0.5 um diode puts vcas at 0.747 V there, 11 mV above its lower and 10 mV below its upper bound. At the other corners the windows are wide (89 mV at ss_cold, 108 mV at tt, 112 mV at ff_hot and 179 mV at ff_cold), and vcas lies at least 16 mV inside each. The mirror cascode keeps 4.286 um. Scaled with the 36 um cascode it raised the mirror's V_DS and with it the mirror and buffer currents by 2.6 % at ff_hot, and the supply with iref at 55 uA read 2.511 mA in the phase bench at ff_hot (run V).
 
 #### Supply with iref 10 % high
 
-Run L reads phase.supply_ma, the largest mean supply current of a code, at ff_hot with iref at 55 uA. The operating point of run I and J holds one code and reads less.
+Run S reads phase.supply_ma, the largest mean supply current of a code, at ff_hot with iref at 55 uA. The operating point of run P and Q holds one code and reads less.
 
 | Design | phase.supply_ma (mA) | interpolator_op.supply_ma (mA) |
 |---|---|---|
@@ -278,7 +278,7 @@ The row supply_current_iref_high therefore judges phase.supply_ma. The after des
 
 #### Phase figures and the adder
 
-Run K gives the CI form of the phase bench.
+Run R gives the CI form of the phase bench.
 
 | Corner | DNL before (LSB) | DNL after (LSB) | INL before (LSB) | INL after (LSB) | Corner pair before (LSB) | Corner pair after (LSB) | Swing before (mVpp) | Swing after (mVpp) | Supply before (mA) | Supply after (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -288,9 +288,9 @@ Run K gives the CI form of the phase bench.
 | ff_cold | 0.422 | 0.417 | 0.492 | 0.481 | 0.003 | 0.003 | 518.4 | 509.2 | 2.164 | 2.136 |
 | ff_hot | 0.323 | 0.320 | 0.348 | 0.344 | 0.020 | 0.021 | 487.9 | 490.5 | 2.264 | 2.281 |
 
-Runs M and N give the adder figures. On the extracted cell (run N) adder_settle reads 0.0085, 0.0114, 0.0074, 0.0128 and 0.0126 LSB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 0.0092, 0.0095, 0.0078, 0.0127 and 0.0123 LSB in runs/adder-steering.md, and DRC, LVS and pex of cml_adder pass. The cell measures 141.62 by 65.61 um. The adder DNL, INL and swing on the schematic (run M) move by less than 0.013 LSB and 1.3 mVpp at every corner.
+Runs T and U give the adder figures. On the extracted cell (run U) adder_settle reads 0.0085, 0.0114, 0.0074, 0.0128 and 0.0126 LSB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 0.0092, 0.0095, 0.0078, 0.0127 and 0.0123 LSB in runs/adder-steering.md, and DRC, LVS and pex of cml_adder pass. The cell measures 141.62 by 65.61 um. The adder DNL, INL and swing on the schematic (run T) move by less than 0.013 LSB and 1.3 mVpp at every corner.
 
-In run N the operating point of the phase bench failed in two of its runs, mismatch sample 7 at tt and the history run at ss_hot ("Transient op failed, timestep too small", trouble with node iref), so the mismatch rows and the row history gave no value. Copies of both decks with `.options rshunt=1e9 reltol=1e-4` in place of `.options rshunt=1e12` found their operating point. The same change made interpolator_op find every one of 195 points of supply, reference and corner, where 1 Tohm and the default reltol missed 1 to 3.
+In run U the operating point of the phase bench failed in two of its runs, mismatch sample 7 at tt and the history run at ss_hot ("Transient op failed, timestep too small", trouble with node iref), so the mismatch rows and the row history gave no value. Copies of both decks with `.options rshunt=1e9 reltol=1e-4` in place of `.options rshunt=1e12` found their operating point. The operating-point bench takes those options, which made it find every one of 195 points of supply, reference and corner, where 1 Tohm and the default reltol missed 1 to 3. The phase and select-step benches now shunt every node with 1 Gohm at the default reltol. On the operating points of nine phase runs (the five corners, mismatch samples 7 and 22 at tt, and the history runs at ss_cold and ss_hot), Newton then converged from the nodesets at once in all nine, where 1 Tohm needed gmin or source stepping or the transient operating point in three to four of them, depending on the nodesets tried.
 
 ## Bias nets through the code steps
 
