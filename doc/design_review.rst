@@ -295,5 +295,5 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - One-position steps do not settle within one period. In nominal order with two periods a code, the schematic missed the 20 ns dwell by 0.053 to 0.106 LSB at four corners, at the steps where all seven slices swap (codes 20 and 27), and at ss_hot also at single-slice steps (code 28, 0.077 LSB). The error shows where the measured crossing comes about one period after the step. Each swapped slice kicks the clock lines through its pair gates, by about 12 mV for one slice and 45 mV for seven, and the lines recover through the selector's resistance with its 90 ps time constant.
      - keeps the CI form at three periods a code, a third dearer than two
      - None yet. Driver strength, a driver for each slice, the hold width and the hold level moved the seven-slice steps by up to 0.03 LSB in either direction and left the single-slice step at 0.06 to 0.09 LSB at ss_hot. Clock lines of low common-mode impedance removed the single-slice error but left the seven-slice steps and made the law step-like. The lead is thermometer steering, one slice for each position step, with clock lines whose shaping comes from a differential capacitance.
-     - runs/settling.md, one-position steps in two-period windows, at the five corners and the screening at ss_hot.
+     - runs/settling.md, one-position steps in two-period windows, at the five corners and the screening at ss_hot. After the select drivers and the headroom change the largest difference is 0.040 to 0.119 LSB, still over 0.05 LSB at four corners.
      - open

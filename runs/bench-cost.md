@@ -122,3 +122,14 @@ With the other 5 s of the run grown by half, that gives about 100 s a run in the
 | No more fingers than matching needs | the layout | fewer devices to load |
 
 Both the design lever and the supply meshes are needed to reach 57 s, and the projection is to be measured again on the first extraction of the whole block.
+
+## After the select drivers and the headroom change
+
+The sign-off run at commit 4efa22d (`signoff run signoff/cml_interpolator.toml`) gives these costs on the schematic, read with `fujphasesizer rusage` from its logs.
+
+| Bench | Runs a sign-off | CPU (s) | Time points | Equations | Non-zeros | Operating point |
+|---|---|---|---|---|---|---|
+| phase, ss_cold | 1 of 38 | 11.29 | 4717 | 708 | 4000 | Newton, 26 iterations |
+| select_step, ss_cold | 1 of 5 | 8.80 | 5033 | 708 | 4000 | Newton, 26 iterations |
+
+Each select driver grows from 4 to 18 devices, so the matrix grows from 602 to 708 equations, and the phase bench keeps its 4717 time points. The new rows add five select_step runs (47.0 s together), one phase run at ff_hot with iref at 55 uA (11.1 s) and 20 operating points of interpolator_op. The design lever of the table above is not reached yet (finding R47), so the phase bench keeps three periods a code, and the projection stands.

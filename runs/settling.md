@@ -21,6 +21,15 @@ Both forms take the codes in index order, with the committed bench and its 25 ps
 
 Every code lies within 0.05 LSB of the dwell in every run. On the schematic the largest difference stays under 0.008 LSB, mostly at code 0, which the run measures two periods after the operating point.
 
+The table above is of commit 0995da6. After the break-before-make select drivers and the wider slice tail and cascode (commit 4efa22d), the same commands at ss_hot and ss_cold give these results on the schematic:
+
+| Corner | Largest difference (LSB) | At code | After the common offset (LSB) | phase.settle_lsb (LSB) | At code |
+|---|---|---|---|---|---|
+| ss_hot | 0.0101 | 16 | 0.0093 | 0.594 | 16 |
+| ss_cold | 0.0140 | 16 | 0.0139 | 0.833 | 16 |
+
+Code 16 now sets both figures. Its step, 15 to 16, switches both selectors and moves all seven slices onto the switching clock, and the clock lines float for the 57 to 98 ps between break and make, so that code settles with less to spare than before.
+
 With PULSE inputs both forms place time points at the same input corners in every period, so their step errors cancel and the difference is settling alone. Inputs without breakpoints let the time grid fall differently in the two runs, so each code carries up to about 0.02 LSB of step error on its own, which the last column shows.
 
 On the mixed view, where the sign-off extraction of the adder replaces its schematic, code 28 is the slowest. Its step from code 27 swaps every slice in quadrant (sel4, sel3) = (1, 1). One period after that step the code is still 2.5 to 3.0 LSB away, and two periods after it 0.033 to 0.041 LSB. The error falls by a factor of about 60 to 90 over that period, a time constant of 110 to 125 ps, against about 100 ps on the schematic. The extracted adder therefore leaves little margin, and a design that settles a one-position step within one period is what widens it and allows shorter windows.
@@ -79,6 +88,20 @@ At commit 6faf7a7, the design as it stood before the select drivers and the head
 Positive numbers are crossings later than the dwell's. Two kinds of step miss. The first swaps all seven slices (code 20, and code 27 in the other direction), and misses at four corners. The second swaps a single slice (code 28) and misses only at ss_hot. Both show only where the measured crossing falls in the first 100 to 160 ps of the measured period, that is, about one period after the step, which is the case for positions 17 to 25. The same steps in quadrants (0, 0) and (0, 1) cross later in the period and agree within 0.01 LSB.
 
 Within the dwell the error of code 28 at ss_hot falls from 0.079 LSB at the crossing 510 ps after the step to 0.001 LSB one period later. At the adder output the same crossing is 0.049 LSB off, so the buffer adds the rest. Waveforms of the step show where the error comes from. The swapped slice moves its current within about 200 ps, but its pair sources swing by 0.6 V, and the new pair's source is lifted to 1.44 V by the switch gate before the tail pulls it down. The clock lines take the resulting gate charge through the selector's resistance and recover with its own time constant of about 90 ps. A single slice kicks them by about 12 mV, and a swap of all seven by 45 mV.
+
+### Result after the changes
+
+At commit 4efa22d, with the break-before-make select drivers and the wider slice tail and cascode, the same runs give:
+
+| Corner | Largest difference (LSB) | At code | Code 20, 3 to 4 (LSB) | Code 27, 4 to 3 (LSB) | Code 28, 5 to 4 (LSB) | Codes over 0.05 LSB |
+|---|---|---|---|---|---|---|
+| tt | +0.054 | 20 | +0.054 | +0.023 | -0.001 | 1 |
+| ss_cold | +0.087 | 28 | +0.082 | -0.058 | +0.087 | 3 |
+| ss_hot | +0.119 | 20 | +0.119 | +0.047 | +0.078 | 3 |
+| ff_cold | +0.040 | 20 | +0.040 | -0.002 | +0.003 | 0 |
+| ff_hot | +0.064 | 27 | +0.034 | +0.064 | +0.002 | 1 |
+
+The two kinds of step still miss at four corners, and the single-slice step now misses at ss_cold as well (0.087 LSB, against 0.002 LSB before). These runs do not separate the share of the select drivers from that of the wider stack.
 
 ### Screening at ss_hot
 
