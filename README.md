@@ -93,7 +93,7 @@ The adder_settle bench holds vtail and vcas with ideal sources at the operating 
 | adder_settle.step_charge_bits01_fc | the same after the 6 to 5 step |
 | adder_settle.step_charge_4to3_fc | the same after the 4 to 3 step, where every slice swaps |
 
-The phase bench drives the whole interpolator with the trapezoidal I, Ibar, Q and Qbar of the corner and steps through the 32 code indices in index order (sel4 is the most significant bit), one per window of three periods. It sources the 50 uA reference from the VDD source, so the supply figure includes it. The last period of each window is measured, and the two periods before it let the code settle. A step that switches the selector carrying the active clock, or that swaps every slice, still moves the phase by up to 0.81 LSB one period after the step at ss_hot on the schematic, and two periods after it every code lies within 0.008 LSB of a 20 ns dwell (runs/settling.md).
+The phase bench drives the whole interpolator with the trapezoidal I, Ibar, Q and Qbar of the corner and steps through the 32 code indices in index order (sel4 is the most significant bit), one per window of three periods. It sources the 50 uA reference from the VDD source, so the supply figure includes it. The last period of each window is measured, and the two periods before it let the code settle. A step that switches the selector carrying the active clock, or that swaps every slice, still moves the phase by up to 0.83 LSB one period after the step on the schematic, and two periods after it every code lies within 0.014 LSB of a 20 ns dwell at ss_cold and ss_hot (runs/settling.md).
 
 The deck prints, for each window, the code index that the select lines hold, the reference crossing, and the first two rising and falling output crossings from a quarter period before the measured period. The post script keeps the latest crossing up to the end of the window, so a settled code keeps its crossing wherever it falls against the period boundaries. It sorts every figure by the printed code index, so the order of the windows does not matter. Its figures are:
 
