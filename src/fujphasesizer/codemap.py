@@ -47,7 +47,6 @@ POSITION_INDICES = tuple(
 CORNER_PAIRS = tuple(POSITION_INDICES[position] for position in CORNER_POSITIONS)
 
 
-
 def _build_nominal_order():
     """The 32 code words by position, each corner pair entered from the quadrant before it."""
     order = []
