@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 from fujphasesizer import metrics  # noqa: E402
 from fujphasesizer.measures import MeasureError, parse_measures, read_log, require  # noqa: E402
+from fujphasesizer.waveforms import integral  # noqa: E402
 
 WINDOWS = 8
 FORMS = ("short", "long")
@@ -83,25 +84,6 @@ def read_current(path):
     if len(times) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     return times, currents
-
-
-def integral(times, values, start, stop, source):
-    """Trapezoidal integral of a sampled waveform from start to stop."""
-    if start < times[0] or stop > times[-1]:
-        raise MeasureError(f"{source}: the samples end before {stop:.4g} s or start after {start:.4g} s")
-
-    # Clip each interval of the samples to the span
-    total = 0.0
-    for index in range(len(times) - 1):
-        t0, t1 = times[index], times[index + 1]
-        low, high = max(t0, start), min(t1, stop)
-        if high <= low:
-            continue
-        slope = (values[index + 1] - values[index]) / (t1 - t0)
-        v_low = values[index] + slope * (low - t0)
-        v_high = values[index] + slope * (high - t0)
-        total += 0.5 * (v_low + v_high) * (high - low)
-    return total
 
 
 def step_charges_fc(text, times, currents, source):

@@ -1,18 +1,16 @@
 """Interpolator phase figures from the bench log and waveforms."""
 
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 from fujphasesizer import metrics  # noqa: E402
 from fujphasesizer.codemap import CI_ORDER, CODE_COUNT, HISTORY_ORDER  # noqa: E402
 from fujphasesizer.measures import MeasureError, optional, parse_measures, read_log, require  # noqa: E402
+from fujphasesizer.waveforms import read_columns  # noqa: E402
 
 WAVE_FILE = "phase_wave.dat"
 WAVE_COLUMNS = ("time", "vout", "vref")
@@ -172,37 +170,8 @@ def by_index(windows, values):
 # Waveforms
 def read_waveform(path):
     """Time, output and reference columns of the bench's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: waveform file not found")
-    lines = path.read_text(errors="replace").splitlines()
-
-    # Check the header
-    if not lines or tuple(lines[0].split()) != WAVE_COLUMNS:
-        found = lines[0].strip() if lines else "nothing"
-        raise MeasureError(f"{path}:1: expected the header {' '.join(WAVE_COLUMNS)}, read {found!r}")
-
-    # Read the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(WAVE_COLUMNS):
-            raise MeasureError(f"{path}:{number}: expected {len(WAVE_COLUMNS)} numbers, read {line.strip()!r}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not finite")
-        if rows and row[0] < rows[-1][0]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    columns = np.array(rows).T
-    return columns[0], columns[1], columns[2]
+    columns = read_columns(path, WAVE_COLUMNS)
+    return tuple(columns[name] for name in WAVE_COLUMNS)
 
 
 def fft_phases(path, timing, windows, crossing_deg):

@@ -1,6 +1,5 @@
 """Select-step figures from the bench log and waveforms."""
 
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 from fujphasesizer.measures import MeasureError, parse_measures, read_log, require  # noqa: E402
+from fujphasesizer.waveforms import integral, read_columns, span  # noqa: E402
 
 WAVE_FILE = "select_wave.dat"
 WAVE_COLUMNS = (
@@ -81,45 +81,7 @@ def read_timing(text, source):
 # Waveforms
 def read_waveform(path):
     """Columns of the bench's wrdata file by name, in rising time."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: waveform file not found")
-    lines = path.read_text(errors="replace").splitlines()
-
-    # Check the header
-    if not lines or tuple(lines[0].split()) != WAVE_COLUMNS:
-        found = lines[0].strip() if lines else "nothing"
-        raise MeasureError(f"{path}:1: expected the header {' '.join(WAVE_COLUMNS)}, read {found!r}")
-
-    # Read the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(WAVE_COLUMNS):
-            raise MeasureError(f"{path}:{number}: expected {len(WAVE_COLUMNS)} numbers, read {line.strip()!r}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: {line.strip()!r} is not finite")
-        if rows and row[0] < rows[-1][0]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    return dict(zip(WAVE_COLUMNS, np.array(rows).T))
-
-
-def span(times, start, stop, source):
-    """Indices of the samples from start to stop, with the samples that bracket them."""
-    if start < times[0] or stop > times[-1]:
-        raise MeasureError(f"{source}: the samples end before {stop:.4g} s or start after {start:.4g} s")
-    first = max(0, int(np.searchsorted(times, start, side="right")) - 1)
-    last = min(len(times) - 1, int(np.searchsorted(times, stop, side="left")))
-    return first, last
+    return read_columns(path, WAVE_COLUMNS)
 
 
 def value_at(times, values, time):
@@ -201,24 +163,6 @@ def gap_ps(wave, timing, index, source):
 
 
 # Input currents
-def integral(times, values, start, stop, source):
-    """Trapezoidal integral of a sampled waveform from start to stop."""
-    first, last = span(times, start, stop, source)
-
-    # Clip each interval of the samples to the span
-    total = 0.0
-    for index in range(first, last):
-        t0, t1 = times[index], times[index + 1]
-        low, high = max(t0, start), min(t1, stop)
-        if high <= low:
-            continue
-        slope = (values[index + 1] - values[index]) / (t1 - t0)
-        v_low = values[index] + slope * (low - t0)
-        v_high = values[index] + slope * (high - t0)
-        total += 0.5 * (v_low + v_high) * (high - low)
-    return total
-
-
 def peak_ma(wave, timing, index, source):
     """Largest |current| of either source of the switching pair within the edge's window."""
     pair = EDGES[index].pair

@@ -28,6 +28,15 @@ def draw(sizing, output):
     )
 
 
+def drawn_top(sizing, output):
+    """Draw a sizing, and return the layout and its top cell."""
+    done = draw(sizing, output)
+    assert done.returncode == 0, done.stdout + done.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    return layout, layout.top_cell()
+
+
 def changed_sizing(tmp_path, old, new):
     """The committed sizing with one line changed."""
     text = SIZING.read_text()
@@ -48,12 +57,7 @@ def test_committed_sizing_draws_pairs_on_one_centroid(tmp_path):
 def test_slice_nets_carry_their_flat_names(tmp_path):
     # A pin shape outside its metal would add metal in Magic, so each must lie on drawn metal
     print("layout: labels of the 28 slice nets")
-    output = tmp_path / "cml_adder.gds"
-    done = draw(SIZING, output)
-    assert done.returncode == 0, done.stdout + done.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    top = layout.top_cell()
+    layout, top = drawn_top(SIZING, tmp_path / "cml_adder.gds")
     wanted = {f"xslice{bit}_{unit}_{net}" for bit in range(3) for unit in range(2**bit)
               for net in ("tail", "cascode", "source1", "source2")}
 
@@ -137,12 +141,7 @@ def test_tail_and_cascode_risers_land(width, fingers, tmp_path):
     print(f"layout: {width} um tail in {fingers} fingers")
     sizing = changed_sizing(tmp_path, "[adder.tail]\nw_um = 60.0\nl_um = 0.5\nng = 12",
                             f"[adder.tail]\nw_um = {width}\nl_um = 0.5\nng = {fingers}")
-    output = tmp_path / "cml_adder.gds"
-    done = draw(sizing, output)
-    assert done.returncode == 0, done.stdout + done.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    top = layout.top_cell()
+    layout, top = drawn_top(sizing, tmp_path / "cml_adder.gds")
 
     # Find the Metal2 piece under each tail label, which the risers must carry at least 1 um past
     # the top of the tail row, and the switch source bar on Metal1 under each cascode label
