@@ -5,6 +5,7 @@ VENV := .venv
 VENV_HDL21 := .venv-hdl21
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := designs/cml_interpolator.toml
+DIVIDER_SIZING := designs/cml_divider.toml
 CONFIGS := signoff/cml_interpolator.toml signoff/cml_divider.toml
 
 .PHONY: all venv netlist layout mixed size law phase-codes test signoff clean
@@ -25,9 +26,10 @@ $(VENV_HDL21)/.ready:
 	$(VENV_HDL21)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
-# Sizing and law
+# Sizing of both blocks, and the law
 size: $(VENV)/.ready
 	$(VENV)/bin/fujphasesizer size --output $(SIZING)
+	$(VENV)/bin/fujphasesizer size --block divider --output $(DIVIDER_SIZING)
 
 law: $(VENV)/.ready
 	$(VENV)/bin/fujphasesizer law
@@ -37,13 +39,16 @@ phase-codes: $(VENV)/.ready
 	$(VENV)/bin/python generators/phase_codes.py --output benches/phase_codes.spi
 
 # Netlists
-netlist: build/netlist/cml_adder.spice build/netlist/cml_interpolator.spice build/netlist/bench_sizes.spice
+netlist: build/netlist/cml_adder.spice build/netlist/cml_interpolator.spice build/netlist/cml_divider.spice build/netlist/bench_sizes.spice
 
 build/netlist/cml_adder.spice: generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV_HDL21)/.ready
 	$(VENV_HDL21)/bin/python generators/cml_adder.py --sizing $(SIZING) --output $@
 
 build/netlist/cml_interpolator.spice: generators/cml_interpolator.py generators/cml_adder.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV_HDL21)/.ready
 	$(VENV_HDL21)/bin/python generators/cml_interpolator.py --sizing $(SIZING) --output $@
+
+build/netlist/cml_divider.spice: generators/cml_divider.py generators/cml_interpolator.py generators/cml_adder.py $(DIVIDER_SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV_HDL21)/.ready
+	$(VENV_HDL21)/bin/python generators/cml_divider.py --sizing $(DIVIDER_SIZING) --output $@
 
 build/netlist/bench_sizes.spice: generators/bench_sizes.py $(SIZING) src/fujphasesizer/equations.py src/fujphasesizer/generate.py $(VENV)/.ready
 	$(VENV)/bin/python generators/bench_sizes.py --sizing $(SIZING) --output $@

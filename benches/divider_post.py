@@ -49,6 +49,7 @@ class Segment:
     start: float
     end: float
     check: float
+    steady: float
 
 
 @dataclass(frozen=True)
@@ -87,7 +88,7 @@ def whole(values, name, source):
     return int(round(value))
 
 
-def read_segment(values, index, period, source):
+def read_segment(values, index, period, steady_periods, source):
     """Kind and times of one segment, checked against its kind."""
     kind = whole(values, f"kind_{index}", source)
     if kind not in (STATIC_CLOCK, RUNNING_CLOCK):
@@ -102,12 +103,13 @@ def read_segment(values, index, period, source):
         raise MeasureError(f"{source}: segment {index} of kind 2 starts its clock at {start:.6g} s, "
                            f"not before the release at {release:.6g} s")
 
-    # Open the check span three master periods after the later event
+    # Open the check span three master periods after the later event, and the steady span later
     check = max(release, start) + SETTLE_PERIODS * period
-    if end <= check:
+    steady = max(release, start) + steady_periods * period
+    if end <= steady:
         raise MeasureError(f"{source}: segment {index} ends at {end:.6g} s, "
-                           f"not after its check span opens at {check:.6g} s")
-    return Segment(index, kind, release, start, end, check)
+                           f"not after its steady span opens at {steady:.6g} s")
+    return Segment(index, kind, release, start, end, check, steady)
 
 
 def read_bench(text, source):
@@ -120,7 +122,10 @@ def read_bench(text, source):
     count = whole(values, "segments", source)
     if count < 2:
         raise MeasureError(f"{source}: segments = {count}, expected at least 2")
-    segments = tuple(read_segment(values, index, period, source) for index in range(count))
+    steady_periods = require(values, "steady_periods", source)
+    if steady_periods < SETTLE_PERIODS:
+        raise MeasureError(f"{source}: steady_periods = {steady_periods:g}, expected at least {SETTLE_PERIODS}")
+    segments = tuple(read_segment(values, index, period, steady_periods, source) for index in range(count))
     return Bench(period, level, segments)
 
 
@@ -196,11 +201,11 @@ def polarity(wave, segment, bench, source):
 
 
 # Quadrature
-def quadrature_errors(wave, segment, bench, source):
-    """Signed I-to-Q errors in degrees over a segment's check span, by edge sense."""
+def quadrature_errors(wave, segment, bench, begin, source):
+    """Signed I-to-Q errors in degrees from begin to the end of a segment, by edge sense."""
     times = wave["time"]
-    i_times, i_senses = crossings(times, wave["i_p"] - wave["i_n"], 0.0, segment.check, segment.end, source)
-    q_times, q_senses = crossings(times, wave["q_p"] - wave["q_n"], 0.0, segment.check, segment.end, source)
+    i_times, i_senses = crossings(times, wave["i_p"] - wave["i_n"], 0.0, begin, segment.end, source)
+    q_times, q_senses = crossings(times, wave["q_p"] - wave["q_n"], 0.0, begin, segment.end, source)
     period = bench.output_period
 
     # Pair each I edge with the next Q edge of the same sense
@@ -245,14 +250,15 @@ def figures(folder):
     source = str(wave_path)
 
     # Measure every segment
-    per_segment, errors, swings = {}, [], []
+    per_segment, errors, start_errors, swings = {}, [], [], []
     for segment in bench.segments:
         per_segment[f"running_{segment.index}"] = segment_runs(wave, segment, bench, source)
         if segment.kind == STATIC_CLOCK:
             found = polarity(wave, segment, bench, source)
             if found is not None:
                 per_segment[f"polarity_{segment.index}"] = found
-        errors.append(quadrature_errors(wave, segment, bench, source))
+        errors.append(quadrature_errors(wave, segment, bench, segment.steady, source))
+        start_errors.append(quadrature_errors(wave, segment, bench, segment.check, source))
         swings += [swing_mvpp(wave["time"], wave[name], segment.check, segment.end, source) for name in OUTPUTS]
 
     # Require every segment to run
@@ -284,15 +290,16 @@ def figures(folder):
         for sense, name in ((RISE, "rising"), (FALL, "falling")):
             if not segment_errors[sense]:
                 undecided.append(f"segment {segment.index} has no {name} I edge with a Q edge after it "
-                                 f"in its check span")
+                                 f"in its steady span")
     if undecided:
         running = 0
         result = {"running": running, "swing_mvpp": min(swings), **per_segment}
         raise Undecided(f"{'; '.join(undecided)}, so the quadrature is undecided", result)
 
-    # Take the worst edge of each sense
+    # Take the worst edge of each sense, and the worst from the start of the check span
     rise, fall = worst(errors, RISE), worst(errors, FALL)
     largest = rise if rise.degrees >= fall.degrees else fall
+    early = [found for found in (worst(start_errors, RISE), worst(start_errors, FALL)) if found is not None]
     return {
         "running": running,
         "quadrature_deg": largest.degrees,
@@ -300,6 +307,7 @@ def figures(folder):
         "quadrature_fall_deg": fall.degrees,
         "quadrature_segment": largest.segment,
         "quadrature_edge": largest.edge,
+        "quadrature_start_deg": max(found.degrees for found in early),
         "swing_mvpp": min(swings),
         **per_segment,
     }

@@ -25,7 +25,7 @@ HAND = {
     "running": 1,
     "quadrature_deg": 4.32, "quadrature_rise_deg": 3.6, "quadrature_fall_deg": 4.32,
     "quadrature_segment": 2, "quadrature_edge": 1,
-    "swing_mvpp": 290.0,
+    "quadrature_start_deg": 4.32, "swing_mvpp": 290.0,
     "running_0": 1, "polarity_0": 1, "running_1": 1, "polarity_1": 1, "running_2": 1,
 }
 
@@ -75,8 +75,8 @@ class Case:
 
     wait is the time from release to clock start (kind 1) or from clock start to release (kind 2).
     The divider holds state (I, Q) while init is high and ignores clock edges before start + wake
-    and within the last sleep of the case. Q edges come q_late (rise, fall) after their ideal time,
-    and every output edge after start + shift_at moves by shift.
+    and within the last sleep of the case. Q edges before start + late_until come q_late (rise,
+    fall) after their ideal time, and every output edge after start + shift_at moves by shift.
     """
 
     kind: int = 1
@@ -86,6 +86,7 @@ class Case:
     wake: float = -math.inf
     sleep: float = 0.0
     q_late: tuple = (0.0, 0.0)
+    late_until: float = math.inf
     shift_at: float = math.inf
     shift: float = 0.0
 
@@ -113,7 +114,7 @@ def ramps(times, low, high, initial, edges):
     return values
 
 
-def synthetic_run(folder, cases=BENCH):
+def synthetic_run(folder, cases=BENCH, steady=3):
     """Log and waveforms of an ideal divider made of two latches, with the faults of each case."""
     clock, init = [], []
     outputs = {"i": [], "q": []}
@@ -144,7 +145,8 @@ def synthetic_run(folder, cases=BENCH):
                 if rising:
                     new, output, late = 1 - levels[1], "i", 0.0
                 else:
-                    new, output, late = levels[0], "q", case.q_late[0 if levels[0] else 1]
+                    new, output = levels[0], "q"
+                    late = case.q_late[0 if levels[0] else 1] if edge < start + case.late_until else 0.0
                 if new == levels["iq".index(output)]:
                     continue
                 levels["iq".index(output)] = new
@@ -170,7 +172,8 @@ def synthetic_run(folder, cases=BENCH):
     table = np.column_stack([columns[name] for name in divider_post.WAVE_COLUMNS])
     np.savetxt(folder / divider_post.WAVE_FILE, table, fmt="%.12e", header=" ".join(divider_post.WAVE_COLUMNS),
                comments="")
-    lines = [f"period_s = {PERIOD!r}", f"level_v = {LEVEL!r}", f"segments = {len(segments)}"]
+    lines = [f"period_s = {PERIOD!r}", f"level_v = {LEVEL!r}", f"steady_periods = {steady}",
+             f"segments = {len(segments)}"]
     for index, (kind, release, start, end) in enumerate(segments):
         lines += [f"kind_{index} = {kind}", f"release_{index} = {release!r}", f"start_{index} = {start!r}",
                   f"end_{index} = {end!r}"]
@@ -249,6 +252,34 @@ def test_worst_segment_in_both_orders(late_ps, segment, tmp_path, monkeypatch, c
     assert figures["quadrature_segment"] == segment
     assert figures["quadrature_edge"] == divider_post.RISE
     assert figures["quadrature_fall_deg"] == pytest.approx(0.0, abs=1e-6)
+
+
+# Segment 3 releases init 2.44 periods after its clock start, so its check span opens 5.44 periods
+# and its steady span 9.44 periods after the start
+@pytest.mark.parametrize("until_periods, steady_ps", [(8, 0.0), (math.inf, 12.0)])
+def test_steady_span_leaves_out_the_start(until_periods, steady_ps, tmp_path, monkeypatch, capsys):
+    cases = with_case(3, q_late=(12e-12, 12e-12), late_until=until_periods * PERIOD)
+    code, figures, error = run_post(synthetic_run(tmp_path, cases, steady=7), monkeypatch, capsys)
+    print(f"divider post: Q late by 12 ps up to {until_periods} periods reads {figures['quadrature_deg']:.3f} "
+          f"degrees steady and {figures['quadrature_start_deg']:.3f} from the check span")
+    assert code == 0, error
+    assert figures["quadrature_start_deg"] == pytest.approx(12 * DEGREES_PER_PS, abs=1e-6)
+    assert figures["quadrature_deg"] == pytest.approx(steady_ps * DEGREES_PER_PS, abs=1e-6)
+
+
+def test_steady_span_without_edges_is_undecided(tmp_path, monkeypatch, capsys):
+    code, figures, error = run_post(synthetic_run(tmp_path, steady=CYCLES - 1), monkeypatch, capsys)
+    print(f"divider post: a steady span of one period returns {code} with {error.strip()!r}")
+    assert code == 1
+    assert "quadrature_deg" not in figures
+    assert "steady span" in error
+
+
+def test_steady_span_before_the_check_span_fails(tmp_path, monkeypatch, capsys):
+    code, figures, error = run_post(synthetic_run(tmp_path, steady=2), monkeypatch, capsys)
+    print(f"divider post: steady_periods = 2 returns {code} with {error.strip()!r}")
+    assert code == 1
+    assert "steady_periods = 2" in error
 
 
 def test_negative_error_reads_positive(tmp_path, monkeypatch, capsys):
@@ -348,7 +379,7 @@ BROKEN = {
     "release before clock": (lambda folder: set_log(folder, "release_3", log_value(folder, "start_3")),
                              "not before the release"),
     "short segment": (lambda folder: set_log(folder, "end_1", repr(float(log_value(folder, "start_1")) + 3 * PERIOD)),
-                      "not after its check span opens"),
+                      "not after its steady span opens"),
     "end past the samples": (lambda folder: set_log(folder, "end_3", "1e-06"), "samples end before"),
     "wrong header": (lambda folder: write_rows(folder, [wave_rows(folder)[0].replace("q_n", "qb")]
                                                + wave_rows(folder)[1:]), "expected the header"),

@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -181,3 +182,73 @@ def test_cascode_decap_by_hand():
     assert equations.decap_width_um(2.7, 17.0) == 118.0
     record = equations.first_sizing()["adder.decap_vcas"]
     assert record["w_um"] * record["l_um"] * 1.5e-3 * 0.9 >= 2.7
+
+
+# Divider
+def test_divider_currents_by_hand():
+    # 500 mV on 1 kohm is 500 uA a latch, 375 mV on 250 ohm 1.5 mA a buffer, and the four level
+    # shift lines and the reference add 250 uA
+    sizing = equations.divider_sizing()
+    divider = sizing["divider"]
+    print(f"equations: divider tails {divider['tail_current_ua']} and {divider['buffer_current_ua']} uA")
+    assert divider["tail_current_ua"] == pytest.approx(500.0)
+    assert divider["buffer_current_ua"] == pytest.approx(1500.0)
+    assert divider["total_current_ua"] == pytest.approx(4250.0)
+
+    # Count the tail fingers at 25 uA each, the buffer's split over two devices
+    assert sizing["divider.tail"] == {"w_um": 50.0, "l_um": 0.26, "ng": 20}
+    assert sizing["divider.buffer_tail"] == {"w_um": 75.0, "l_um": 0.26, "ng": 30}
+    assert sizing["divider.reference"]["ng"] == 2
+
+
+def test_divider_level_shift_by_hand():
+    # 0.2 V at 100 uA is 2 kohm, 0.85 V at 100 uA is 8.5 kohm, and the bypass carries 8.5/2 times
+    # the 50 fF of the shifted node, 212.5 fF, an 11.9 um square at 1.5 fF/um2
+    sizing = equations.divider_sizing()
+    assert sizing["divider"]["shift_ohm"] == pytest.approx(2000.0)
+    assert sizing["divider"]["shift_down_ohm"] == pytest.approx(8500.0)
+    bypass = sizing["divider.bypass"]
+    assert bypass["w_um"] == bypass["l_um"] == pytest.approx(11.9)
+    assert equations.rppd_resistance_ohm(sizing["divider.shift"]["l_um"], 0.5) == pytest.approx(2000.0, rel=0.005)
+    assert equations.rppd_resistance_ohm(sizing["divider.shift_down"]["l_um"], 0.5) == pytest.approx(8500.0, rel=0.005)
+
+
+def test_divider_pairs_by_hand():
+    # 500 uA at 62.5 uA/um is 8 um, at 25 uA/um 20 um; 1.5 mA at 62.5 uA/um is 24 um
+    sizing = equations.divider_sizing()
+    assert sizing["divider.pair"] == {"w_um": 8.0, "l_um": 0.13, "ng": 2}
+    assert sizing["divider.clock"] == {"w_um": 20.0, "l_um": 0.13, "ng": 4}
+    assert sizing["divider.buffer_pair"] == {"w_um": 24.0, "l_um": 0.13, "ng": 6}
+
+
+def test_divider_sizing_round_trip(tmp_path):
+    path = tmp_path / "divider.toml"
+    equations.write_sizing(equations.divider_sizing(), path, "divider")
+    sizing = equations.read_sizing(path, "divider")
+    assert sizing["divider"]["pair"]["ng"] == 2
+    assert path.read_text().startswith("# Sizing of the CML divide-by-two")
+
+
+def test_divider_sizing_is_no_interpolator_sizing(tmp_path):
+    path = tmp_path / "divider.toml"
+    equations.write_sizing(equations.divider_sizing(), path, "divider")
+    with pytest.raises(SizingError, match="missing table \\[adder.tail\\]"):
+        equations.read_sizing(path)
+    with pytest.raises(SizingError, match="unknown block nokit"):
+        equations.read_sizing(path, "nokit")
+
+
+def test_divider_missing_table_fails(tmp_path):
+    path = tmp_path / "divider.toml"
+    text = equations.format_sizing(equations.divider_sizing(), "CML divide-by-two")
+    assert "[divider.shift_down]" in text
+    path.write_text(text.replace("[divider.shift_down]", "[divider.shift_up]"))
+    with pytest.raises(SizingError, match="missing table \\[divider.shift_down\\]"):
+        equations.read_sizing(path, "divider")
+
+
+def test_committed_divider_sizing_is_the_equations_output(tmp_path):
+    path = tmp_path / "divider.toml"
+    equations.write_sizing(equations.divider_sizing(), path, "divider")
+    committed = Path(__file__).resolve().parent.parent / "designs" / "cml_divider.toml"
+    assert committed.read_text() == path.read_text(), "designs/cml_divider.toml differs; run make size"

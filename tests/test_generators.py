@@ -256,3 +256,60 @@ def test_bias_replica_and_decaps(interpolator_netlist):
     for name in ("xcdec_vtail", "xcdec_vcas", ):
         area_um2 = parameter(adder[name], "w") * parameter(adder[name], "l") * 1e12
         assert area_um2 * 1.5 * 0.9 >= 1000.0
+
+
+# Divider
+DIVIDER_SIZING = ROOT / "designs" / "cml_divider.toml"
+
+
+@pytest.fixture(scope="module")
+def divider_netlist(tmp_path_factory):
+    output = tmp_path_factory.mktemp("netlist") / "cml_divider.spice"
+    done = generate(DIVIDER_SIZING, output, "cml_divider.py")
+    assert done.returncode == 0, done.stderr
+    print("generators: cml_divider written")
+    return output.read_text()
+
+
+def model_of(card):
+    """The model or subcircuit name of an instance card."""
+    return next(word for word in reversed(card) if "=" not in word)
+
+
+def test_divider_ports_in_order(divider_netlist):
+    header = re.search(r"(?m)^\.SUBCKT cml_divider\n\+ (.*)$", divider_netlist)[1].split()
+    assert header == "clk_p clk_n init iref i_p i_n q_p q_n VDD VSS".split()
+
+
+def test_divider_latches_in_negative_feedback(divider_netlist):
+    cards = {card[0]: card for card in instances(divider_netlist, "cml_divider")}
+    print("generators: the master takes the slave's complement, the slave the master")
+
+    # Check the latch ports: d_p d_n q_p q_n ck_track ck_hold init_p init_n vtail VDD VSS
+    assert cards["xmaster"][1:10] == ["slave_n", "slave_p", "master_p", "master_n", "ck_p", "ck_n", "VSS", "init", "iref"]
+    assert cards["xslave"][1:10] == ["master_p", "master_n", "slave_p", "slave_n", "ck_n", "ck_p", "VSS", "VSS", "iref"]
+
+    # Check the buffers and the level shifts
+    assert cards["xbuffer_i"][1:5] == ["master_p", "master_n", "i_p", "i_n"]
+    assert cards["xbuffer_q"][1:5] == ["slave_p", "slave_n", "q_p", "q_n"]
+    assert cards["xshift_p"][1:3] == ["clk_p", "ck_p"] and cards["xshift_n"][1:3] == ["clk_n", "ck_n"]
+
+
+def test_divider_latch_has_equal_loads(divider_netlist):
+    cards = {card[0]: card for card in instances(divider_netlist, "cml_latch")}
+    assert cards["xmhp"][1:4] == ["q_n", "q_p", "hold"] and cards["xmhn"][1:4] == ["q_p", "q_n", "hold"]
+    assert cards["xmtp"][1:4] == ["q_n", "d_p", "track"] and cards["xmtn"][1:4] == ["q_p", "d_n", "track"]
+
+    # Put an init device of the same size on each output
+    assert cards["xminp"][1:3] == ["q_p", "init_p"] and cards["xminn"][1:3] == ["q_n", "init_n"]
+    assert cards["xminp"][5:] == cards["xminn"][5:]
+
+
+def test_divider_has_only_kit_devices(divider_netlist):
+    models = {model_of(card) for name in ("cml_latch", "cml_level_shift", "cml_divider_buffer", "cml_divider")
+              for card in instances(divider_netlist, name)}
+    own = {"cml_latch", "cml_level_shift", "cml_divider_buffer"}
+    assert models - own == {"sg13_lv_nmos", "rppd", "cap_cmim"}
+    for card in instances(divider_netlist, "cml_divider"):
+        if model_of(card) in own:
+            assert not any(word.startswith("m=") for word in card)

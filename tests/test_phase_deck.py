@@ -27,10 +27,10 @@ LSB_PS = 1e12 / 2e9 / 28
 DELAY_LSB = 10.0 / LSB_PS
 
 
-def deck_text(deck, delay, parameters):
+def deck_text(deck, delay, parameters, root=ROOT):
     """The deck with the stand-in in place of the cell, as signoff would run it."""
     # Replace $ROOT and put the cell after the title line, as signoff does
-    lines = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = deck.read_text().replace("$ROOT", str(root)).splitlines()
     lines.insert(1, f".include {STAND_IN}")
 
     # Delay the stand-in's output
@@ -43,12 +43,12 @@ def deck_text(deck, delay, parameters):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def simulate(folder, deck=DECK, delay="0", **parameters):
+def simulate(folder, deck=DECK, delay="0", root=ROOT, **parameters):
     """Run one copy of the deck in its own folder with one thread."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck_text(deck, delay, parameters))
+    (folder / "run.sp").write_text(deck_text(deck, delay, parameters, root))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     assert done.returncode == 0, f"ngspice failed in {folder}"
@@ -128,15 +128,16 @@ def test_falling_edge_fault_stops_the_post_script(tmp_path):
     assert shutil.which("patch"), "patch is not on PATH"
     assert FALLING_EDGE.read_text().startswith("Deliberate test bug")
 
-    # Patch a copy of the deck
+    # Patch a copy of the deck and the files that it includes
     tree = tmp_path / "tree"
     (tree / "benches").mkdir(parents=True)
-    shutil.copy(DECK, tree / "benches" / "phase.sp")
+    for name in ("phase.sp", "phase_common.spi", "phase_codes.spi", "ngspice_cpu.sh"):
+        shutil.copy(ROOT / "benches" / name, tree / "benches" / name)
     done = subprocess.run(["patch", "-p1", "-i", str(FALLING_EDGE)], cwd=tree, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
     # Run it and expect the offset check to stop the post script
-    folder = simulate(tmp_path / "falling", deck=tree / "benches" / "phase.sp")
+    folder = simulate(tmp_path / "falling", deck=tree / "benches" / "phase.sp", root=tree)
     done = run_post(folder)
     print(f"phase deck: falling edges give {done.stderr.strip()!r}")
     assert done.returncode != 0
@@ -230,3 +231,31 @@ def test_select_orders():
     assert positions[32:] == positions[:32]
     assert sorted(phase_codes.HISTORY_ORDER[:32]) == list(range(CODE_COUNT))
     assert phase_codes.HISTORY_ORDER[:32] == phase_codes.NOMINAL_ORDER
+
+
+# Integration deck
+def test_integration_deck_shares_the_measurements():
+    phase = DECK.read_text()
+    integration = (ROOT / "benches" / "integration.sp").read_text()
+    print("phase deck: the phase and integration decks include one measurement file")
+    for text in (phase, integration):
+        assert text.count(".include $ROOT/benches/phase_common.spi") == 1
+        assert text.count(".include $ROOT/benches/phase_codes.spi") == 1
+        assert "shell sh $ROOT/benches/ngspice_cpu.sh" in text
+    assert ".control" in (ROOT / "benches" / "phase_common.spi").read_text()
+
+
+def test_integration_reference_is_the_divider_output():
+    lines = (ROOT / "benches" / "integration.sp").read_text().splitlines()
+    dividers = [line.split() for line in lines if line.startswith("xdivider ")]
+    assert len(dividers) == 1
+    print(f"phase deck: the divider drives {dividers[0][5:9]}")
+
+    # Drive the source nodes, which the measurement takes as the reference
+    assert dividers[0][5:9] == ["i_p_source", "i_n_source", "q_p_source", "q_n_source"]
+    assert dividers[0][-1] == "cml_divider"
+    assert "vref = v(i_p_source) - v(i_n_source)" in (ROOT / "benches" / "phase_common.spi").read_text()
+
+    # Keep the interpolator's supply apart from the divider's
+    assert dividers[0][9] == "vdd_divider"
+    assert not any(line.startswith("vip ") or line.startswith("vin ") for line in lines)

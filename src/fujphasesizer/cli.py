@@ -7,7 +7,7 @@ import tomllib
 
 from . import equations, rusage, wiring
 
-DEFAULT_SIZING = "designs/cml_interpolator.toml"
+DEFAULT_SIZING = {"interpolator": "designs/cml_interpolator.toml", "divider": "designs/cml_divider.toml"}
 DEFAULT_LIMITS = "signoff/cml_interpolator.limits.toml"
 
 
@@ -55,10 +55,11 @@ def command_law(arguments):
 
 
 def command_size(arguments):
-    """Write the first sizing from the equations."""
-    sizing = equations.first_sizing()
-    equations.write_sizing(sizing, arguments.output)
-    print(f"size: wrote {arguments.output}")
+    """Write the first sizing of a block from the equations."""
+    sizing = equations.first_sizing() if arguments.block == "interpolator" else equations.divider_sizing()
+    output = arguments.output or DEFAULT_SIZING[arguments.block]
+    equations.write_sizing(sizing, output, arguments.block)
+    print(f"size: wrote {output}")
 
 
 def difference_pair(text):
@@ -97,7 +98,8 @@ def main(argv=None):
     law.set_defaults(run=command_law)
 
     size = commands.add_parser("size", help="first sizing from the design equations")
-    size.add_argument("--output", default=DEFAULT_SIZING)
+    size.add_argument("--block", choices=sorted(equations.BLOCKS), default="interpolator")
+    size.add_argument("--output", help="the block's file under designs/ when left out")
     size.set_defaults(run=command_size)
 
     wiring_command = commands.add_parser("wiring", help="wiring capacitance of nets of an extracted netlist")

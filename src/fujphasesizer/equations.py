@@ -132,6 +132,51 @@ class Targets:
     supply_decap_pf: float = 2.0
 
 
+@dataclass(frozen=True)
+class DividerTargets:
+    """Design targets of the CML divide-by-two."""
+
+    # Latches at a light load and a high current density, so that they toggle at 4 GHz with gain
+    # to spare in the latching pair. Their static swing exceeds the swing that they reach at speed.
+    swing_mv: float = 500.0
+    load_ohm: float = 1000.0
+    load_width_um: float = 1.0
+    # Pairs at L = 0.13 um, the tracking and latching pairs alike
+    pair_density_ua_per_um: float = 62.5
+    pair_finger_w_um: float = 4.0
+    # Clock pairs wide enough to switch fully on the static clock, so that a held latch keeps its
+    # state at the hot corners, where 10 um let the tracking pair's share flip it
+    clock_density_ua_per_um: float = 25.0
+    clock_finger_w_um: float = 5.0
+    # Output buffers, which drive the interpolator's input network of about 250 fF a pin with a
+    # time constant near 70 ps, and keep its code-dependent load off the latches
+    buffer_swing_mv: float = 375.0
+    buffer_load_ohm: float = 250.0
+    buffer_load_width_um: float = 2.0
+    buffer_pair_density_ua_per_um: float = 62.5
+    # Mirror unit of the tails, one finger at L = 0.26 um
+    unit_current_ua: float = 25.0
+    unit_finger_w_um: float = 2.5
+    unit_length_um: float = 0.26
+    reference_current_ua: float = 50.0
+    # DC level shift of the master clock from its common mode of 1.05 V to about 0.85 V at the
+    # clock pairs, a resistor divider whose upper resistor is bypassed by cap_cmim. Size the
+    # bypass against the clock gates for a flat response, and keep the divider's time constant
+    # near 0.4 ns, so that a clock that starts after a static spell meets no lasting duty-cycle
+    # error at the clock pairs. At 25 uA a line the error still moved the quadrature by 1 to 2
+    # degrees two nanoseconds after a start.
+    clock_common_mode_v: float = 1.05
+    shift_v: float = 0.2
+    shift_current_ua: float = 100.0
+    shift_resistor_width_um: float = 0.5
+    # Clock gate and wiring on each shifted line, estimated from the clock pair's gate area
+    shifted_node_ff: float = 50.0
+    # Initialisation device on the master latch, and its dummies on the other three outputs
+    init_w_um: float = 2.0
+    tail_decap_pf: float = 1.0
+    supply_decap_pf: float = 2.0
+
+
 def round_up(value, step):
     """Round up to a multiple of step."""
     return math.ceil(value / step - 1e-9) * step
@@ -188,6 +233,11 @@ def decap_width_um(capacitance_pf, height_um):
     """Width of a cap_cmim of given height that holds its value at the low corner."""
     density = CMIM_FF_PER_UM2 * CMIM_LOW_FACTOR
     return float(round_up(capacitance_pf * 1000.0 / density / height_um, 1.0))
+
+
+def cmim_side_um(capacitance_pf):
+    """Side of a square cap_cmim of a nominal value, for a ratio to another capacitance."""
+    return float(max(CMIM_MIN_UM, round(math.sqrt(capacitance_pf * 1000.0 / CMIM_FF_PER_UM2), 1)))
 
 
 def fingers(width_um, finger_um):
@@ -355,20 +405,90 @@ def bias_sizing(targets, adder_cascode_w):
     }
 
 
+def divider_sizing(targets=DividerTargets()):
+    """Sizes of the CML divide-by-two from its targets."""
+    tail_current = targets.swing_mv / targets.load_ohm * 1000.0
+    buffer_current = targets.buffer_swing_mv / targets.buffer_load_ohm * 1000.0
+    unit = targets.unit_current_ua
+
+    # Size the pairs and the clock pairs for their current densities at full steer
+    pair_w = round_up(tail_current / targets.pair_density_ua_per_um, targets.pair_finger_w_um)
+    clock_w = round_up(tail_current / targets.clock_density_ua_per_um, targets.clock_finger_w_um)
+    buffer_pair_w = round_up(buffer_current / targets.buffer_pair_density_ua_per_um, targets.pair_finger_w_um)
+
+    # Mirror the tail from the reference in whole units
+    tail_units = round(tail_current / unit)
+    buffer_units = 2 * round(buffer_current / unit / 2)
+    reference_units = round(targets.reference_current_ua / unit)
+    finger_w, length = targets.unit_finger_w_um, targets.unit_length_um
+
+    # Size the level-shift divider and compensate it with the bypass
+    shift_ohm = targets.shift_v / (targets.shift_current_ua * 1e-6)
+    down_ohm = (targets.clock_common_mode_v - targets.shift_v) / (targets.shift_current_ua * 1e-6)
+    bypass = cmim_side_um(targets.shifted_node_ff * down_ohm / shift_ohm / 1000.0)
+    tail_decap = decap_side_um(targets.tail_decap_pf)
+    supply_decap = decap_side_um(targets.supply_decap_pf)
+    return {
+        "divider": {
+            "tail_current_ua": round(tail_current, 1),
+            "load_ohm": targets.load_ohm,
+            "swing_mv": targets.swing_mv,
+            "buffer_current_ua": round(buffer_current, 1),
+            "buffer_load_ohm": targets.buffer_load_ohm,
+            "buffer_swing_mv": targets.buffer_swing_mv,
+            "shift_current_ua": targets.shift_current_ua,
+            "shift_ohm": round(shift_ohm, 1),
+            "shift_down_ohm": round(down_ohm, 1),
+            "total_current_ua": round(
+                2.0 * (tail_current + buffer_current + targets.shift_current_ua) + targets.reference_current_ua, 1
+            ),
+        },
+        "divider.pair": device(pair_w, MOS_MIN_L_UM, fingers(pair_w, targets.pair_finger_w_um)),
+        "divider.clock": device(clock_w, MOS_MIN_L_UM, fingers(clock_w, targets.clock_finger_w_um)),
+        "divider.tail": device(tail_units * finger_w, length, tail_units),
+        "divider.buffer_pair": device(
+            buffer_pair_w, MOS_MIN_L_UM, fingers(buffer_pair_w, targets.pair_finger_w_um)
+        ),
+        # Split the buffer tail into two devices, which keeps each within the kit's width
+        "divider.buffer_tail": device(buffer_units / 2 * finger_w, length, buffer_units // 2),
+        "divider.reference": device(reference_units * finger_w, length, reference_units),
+        "divider.init": device(targets.init_w_um, MOS_MIN_L_UM, 1),
+        "divider.load": {
+            "w_um": targets.load_width_um,
+            "l_um": rppd_length_um(targets.load_ohm, targets.load_width_um),
+        },
+        "divider.buffer_load": {
+            "w_um": targets.buffer_load_width_um,
+            "l_um": rppd_length_um(targets.buffer_load_ohm, targets.buffer_load_width_um),
+        },
+        "divider.shift": {
+            "w_um": targets.shift_resistor_width_um,
+            "l_um": rppd_length_um(shift_ohm, targets.shift_resistor_width_um),
+        },
+        "divider.shift_down": {
+            "w_um": targets.shift_resistor_width_um,
+            "l_um": rppd_length_um(down_ohm, targets.shift_resistor_width_um),
+        },
+        "divider.bypass": {"w_um": bypass, "l_um": bypass},
+        "divider.decap_vtail": {"w_um": tail_decap, "l_um": tail_decap},
+        "divider.decap_supply": {"w_um": supply_decap, "l_um": supply_decap},
+    }
+
+
 def device(width_um, length_um, finger_count):
     """A MOS size record."""
     return {"w_um": round(float(width_um), 3), "l_um": round(float(length_um), 3), "ng": int(finger_count)}
 
 
 HEADER = """\
-# Sizing of the CML phase interpolator
+# Sizing of the {title}
 # Generated by `fujphasesizer size` (src/fujphasesizer/equations.py); do not edit by hand.
 """
 
 
-def format_sizing(sizing):
+def format_sizing(sizing, title="CML phase interpolator"):
     """TOML text of a sizing record."""
-    lines = [HEADER]
+    lines = [HEADER.format(title=title)]
     for table, values in sizing.items():
         lines.append(f"[{table}]")
         for key, value in values.items():
@@ -377,30 +497,54 @@ def format_sizing(sizing):
     return "\n".join(lines)
 
 
-def write_sizing(sizing, path):
+def write_sizing(sizing, path, block="interpolator"):
     """Write a sizing file, keeping the old one if the text cannot be read back."""
     path = pathlib.Path(path)
-    text = format_sizing(sizing)
-    check_sizing(tomllib.loads(text), str(path))
+    text = format_sizing(sizing, BLOCKS[block].title)
+    check_sizing(tomllib.loads(text), str(path), block)
     temporary = path.with_suffix(".tmp")
     temporary.parent.mkdir(parents=True, exist_ok=True)
     temporary.write_text(text)
     temporary.replace(path)
 
 
-# Required keys and kit ranges
-MOS_TABLES = [
-    "adder.tail", "adder.cascode", "adder.pair",
-    "adder.switch", "adder.hold", "adder.driver_pmos", "adder.driver_nmos", "adder.inverter_pmos", "adder.inverter_nmos",
-    "neutraliser", "selector.pmos", "selector.nmos", "selector.inverter_pmos", "selector.inverter_nmos",
-    "selector.nor_pmos", "selector.nor_nmos", "selector.pgate_driver_pmos", "selector.pgate_driver_nmos",
-    "selector.ngate_driver_pmos", "selector.ngate_driver_nmos",
-    "buffer.stage1.pair", "buffer.stage1.tail", "buffer.stage2.pair", "buffer.stage2.tail",
-    "bias.tail_replica", "bias.cascode_replica", "bias.mirror", "bias.mirror_cascode", "bias.startup", "bias.pmos_diode", "bias.pmos_vcas",
-    "bias.pmos_vbuf", "bias.vcas_diode", "bias.vbuf_diode",
-]
-RESISTOR_TABLES = ["adder.load", "selector.resistor", "buffer.stage1.load", "buffer.stage2.load"]
-DECAP_TABLES = ["adder.decap_vtail", "adder.decap_vcas", "bias.decap_vbuf", "decap_supply"]
+@dataclass(frozen=True)
+class Block:
+    """The tables of a block's sizing file that the generators and layouts read."""
+
+    title: str
+    mos: tuple
+    resistors: tuple
+    decaps: tuple
+
+
+# Required keys of each block
+BLOCKS = {
+    "interpolator": Block(
+        title="CML phase interpolator",
+        mos=(
+            "adder.tail", "adder.cascode", "adder.pair",
+            "adder.switch", "adder.hold", "adder.driver_pmos", "adder.driver_nmos", "adder.inverter_pmos",
+            "adder.inverter_nmos", "neutraliser", "selector.pmos", "selector.nmos", "selector.inverter_pmos",
+            "selector.inverter_nmos", "selector.nor_pmos", "selector.nor_nmos", "selector.pgate_driver_pmos",
+            "selector.pgate_driver_nmos", "selector.ngate_driver_pmos", "selector.ngate_driver_nmos",
+            "buffer.stage1.pair", "buffer.stage1.tail", "buffer.stage2.pair", "buffer.stage2.tail",
+            "bias.tail_replica", "bias.cascode_replica", "bias.mirror", "bias.mirror_cascode", "bias.startup",
+            "bias.pmos_diode", "bias.pmos_vcas", "bias.pmos_vbuf", "bias.vcas_diode", "bias.vbuf_diode",
+        ),
+        resistors=("adder.load", "selector.resistor", "buffer.stage1.load", "buffer.stage2.load"),
+        decaps=("adder.decap_vtail", "adder.decap_vcas", "bias.decap_vbuf", "decap_supply"),
+    ),
+    "divider": Block(
+        title="CML divide-by-two",
+        mos=(
+            "divider.pair", "divider.clock", "divider.tail", "divider.buffer_pair", "divider.buffer_tail",
+            "divider.reference", "divider.init",
+        ),
+        resistors=("divider.load", "divider.buffer_load", "divider.shift", "divider.shift_down"),
+        decaps=("divider.bypass", "divider.decap_vtail", "divider.decap_supply"),
+    ),
+}
 
 
 def lookup(sizing, dotted, source):
@@ -425,9 +569,12 @@ def number(table, key, dotted, source, low, high):
     return value
 
 
-def check_sizing(sizing, source):
+def check_sizing(sizing, source, block="interpolator"):
     """Check every key that the generators and layouts read."""
-    for dotted in MOS_TABLES:
+    if block not in BLOCKS:
+        raise SizingError(f"{source}: unknown block {block}; the blocks are {', '.join(BLOCKS)}")
+    tables = BLOCKS[block]
+    for dotted in tables.mos:
         table = lookup(sizing, dotted, source)
         width = number(table, "w_um", dotted, source, MOS_MIN_W_UM, MOS_MAX_UM)
         number(table, "l_um", dotted, source, MOS_MIN_L_UM, 10.0)
@@ -436,11 +583,11 @@ def check_sizing(sizing, source):
             raise SizingError(f"{source}: {dotted}.ng = {count} is not a whole number")
         if width / count < MOS_MIN_W_UM:
             raise SizingError(f"{source}: {dotted} fingers of {width / count:.3f} um are below {MOS_MIN_W_UM} um")
-    for dotted in RESISTOR_TABLES:
+    for dotted in tables.resistors:
         load = lookup(sizing, dotted, source)
         number(load, "w_um", dotted, source, RPPD_MIN_W_UM, 20.0)
         number(load, "l_um", dotted, source, RPPD_MIN_L_UM, 200.0)
-    for dotted in DECAP_TABLES:
+    for dotted in tables.decaps:
         decap = lookup(sizing, dotted, source)
         width = number(decap, "w_um", dotted, source, CMIM_MIN_UM, math.inf)
         length = number(decap, "l_um", dotted, source, CMIM_MIN_UM, math.inf)
@@ -455,8 +602,8 @@ def check_sizing(sizing, source):
     return sizing
 
 
-def read_sizing(path):
-    """Read and check a sizing file."""
+def read_sizing(path, block="interpolator"):
+    """Read and check a sizing file of a block."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: sizing file not found")
@@ -464,4 +611,4 @@ def read_sizing(path):
         sizing = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not readable as TOML ({error})") from error
-    return check_sizing(sizing, str(path))
+    return check_sizing(sizing, str(path), block)
