@@ -161,15 +161,17 @@ class DividerTargets:
     reference_current_ua: float = 50.0
     # DC level shift of the master clock from its common mode of 1.05 V to about 0.85 V at the
     # clock pairs, a resistor divider whose upper resistor is bypassed by cap_cmim. Size the
-    # bypass against the clock gates for a flat response, and keep the divider's time constant
-    # near 0.4 ns, so that a clock that starts after a static spell meets no lasting duty-cycle
-    # error at the clock pairs. At 25 uA a line the error still moved the quadrature by 1 to 2
-    # degrees two nanoseconds after a start.
+    # bypass for a flat response, and keep the divider's time constant near 0.4 ns, so that a
+    # clock that starts after a static spell meets no lasting duty-cycle error at the clock
+    # pairs. At 25 uA a line the quadrature error still drifted by up to 2 degrees over the two
+    # nanoseconds after a start.
     clock_common_mode_v: float = 1.05
     shift_v: float = 0.2
     shift_current_ua: float = 100.0
     shift_resistor_width_um: float = 0.5
-    # Clock gate and wiring on each shifted line, estimated from the clock pair's gate area
+    # Capacitance of each shifted line that the bypass is sized for. The two clock gates on a line
+    # take about 17 fF, but a bypass sized for 50 fF left less quadrature error after a clock
+    # start than one sized for 20 or 30 fF.
     shifted_node_ff: float = 50.0
     # Initialisation device on the master latch, and its dummies on the other three outputs
     init_w_um: float = 2.0

@@ -36,7 +36,9 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | Select-step testbench, gap between the select gate edges and the input charge at a quadrant change | benches/select_step.sp, benches/select_step_post.py | built |
 | Interpolator operating point testbench, headroom of every stage | benches/interpolator_op.sp, benches/interpolator_op_post.py | built |
 | Mixed view, the whole interpolator with the extracted adder | generators/mixed_view.py | built, study only |
-| Divider | | not built |
+| Divider netlist: two CML latches in negative feedback, output buffers, clock level shift, bias and decoupling | generators/cml_divider.py, designs/cml_divider.toml | built, not laid out |
+| Divider testbench, start-up after the init-release sequence and quadrature into the interpolator | benches/divider.sp, benches/divider_post.py | built |
+| Integration testbench, the divider driving the interpolator through all 32 codes | benches/integration.sp, benches/phase_common.spi | built |
 
 signoff/pending lists every row and part that is not met or not built yet.
 
@@ -159,6 +161,47 @@ signoff sim signoff/cml_interpolator.toml phase --samples 0 --corner ss_cold -D 
 ```
 
 The extracted adder is flat, so a probe into its instances, such as the adder margins of interpolator_op, finds no device and prints no value. The inner nets of each unit slice carry labels in the layout, so the extraction names them after the schematic instance, for example xslice2_1_tail, xslice2_1_cascode, xslice2_1_source1 and xslice2_1_source2. The units of a bit count from the left of the core. The phase bench sets nodesets on these 28 nets, because from 0 V Newton fails at the operating point of the extracted adder. The schematic has no nets of these names, so ngspice warns once for each and converges without them.
+
+## Divider
+
+The CML divide-by-two makes I, Ibar, Q and Qbar at 2 GHz from the 4 GHz master clock. A master and a slave CML latch run in negative feedback. Each latch has a tracking pair, a latching pair, a clock pair, a tail mirrored from iref and rppd loads. The master is transparent while clk_p is high and takes the complement of the slave, and the slave is transparent while clk_p is low, so Q lags I by a quarter period. Each latch drives a CML output buffer, which carries the interpolator's input network and keeps its code-dependent load off the latches.
+
+The master clock reaches the clock pairs through a DC level shift. A resistor divider takes each clock line from its common mode of 1.05 V to 0.85 V, and a cap_cmim across the upper resistor gives the divider a flat response. A static clock therefore holds the latches, with the master latching and the slave transparent while clk_p is low. Init pulls the master's negative output low through a small NMOS, which sets I high. The other three outputs carry the same device held off, so all four latch outputs see equal loads.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_p, clk_n | input | 4 GHz master clock, CML levels from VDD down to VDD - 0.3 V |
+| init | input | CMOS level, high sets I and Q high and holds them while the clock is static |
+| iref | input | bias reference current, 50 uA sourced from VDD into the pin |
+| i_p, i_n, q_p, q_n | output | quadrature outputs at 2 GHz, Q lagging I by 90 degrees |
+| VDD, VSS | supply | 1.2 V and ground |
+
+`fujphasesizer size --block divider` writes designs/cml_divider.toml from the divider's design equations, and `make size` writes both sizing files. The latches carry 0.5 mA each and the buffers 1.5 mA each. The divider draws 3.4 to 4.2 mA at the five corners (runs/divider-schematic.md), which no row binds.
+
+### Divider testbench
+
+signoff/cml_divider.toml judges the divider at schematic level until it is laid out. Its bench benches/divider.sp loads each output with 30 fF of wiring and the whole interpolator, held at code 4 of quadrant 0, where four slices sit on I and three on Q. One transient runs four cases:
+
+| Case | Sequence |
+|---|---|
+| 0, 1, 2 | clock static with init high, init released, clock started 0.3, 2.6 and 8.4 master periods later |
+| 3 | clock running with init high, init released 0.37 of a master period after a rising edge of clk_p |
+
+Case 1 runs one master period longer than the others, so the clock stops with I low and init must flip the held master before case 2. `--at release_phase=0.6` moves the release of case 3 within the master period. The post script prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| divider.running | 1 when all four outputs cross VDD - 0.15 V once every master period, within 25 %, from the fourth master period after the later of release and clock start to the end of every case, and I rises on the same clock edge parity after every wait of cases 0 to 2 |
+| divider.quadrature_deg | largest deviation of the I-to-Q delay from a quarter period over rising and falling edges, from the eighth master period after the later event to the end of each case |
+| divider.quadrature_start_deg | the same from the fourth master period, which includes the resolution of a release on the running clock |
+| divider.swing_mvpp | least single-ended swing of the four outputs at the interpolator's pins |
+| divider.supply_ma | mean supply current of the divider in case 3, reference included |
+
+The rows start and quadrature hold the first two at every corner, and mc_start and mc_quadrature on 30 mismatch samples at tt. The quadrature figure leaves out the first four master periods of the running check, because a release on the running clock can leave the master near balance for a few periods. divider.running judges that resolution.
+
+### Integration testbench
+
+The bench integration of signoff/cml_interpolator.toml drives the interpolator from the divider, which runs from a 4 GHz master clock with a 40 ps transition. It shares benches/phase_common.spi with the phase bench, so it steps through the 32 codes in the same windows and measures them with the same post script. The reference crossing is taken at the divider's outputs, and the divider has a supply of its own, so integration.supply_ma is the interpolator's. The rows integration_dnl, integration_inl and integration_swing hold its figures to the interpolator's DNL, INL and swing limits at every corner.
 
 ## Repository layout
 

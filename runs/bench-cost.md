@@ -133,3 +133,16 @@ The sign-off run at commit 4efa22d (`signoff run signoff/cml_interpolator.toml`)
 | select_step, ss_cold | 1 of 5 | 8.80 | 5033 | 708 | 4000 | Newton, 26 iterations |
 
 Each select driver grows from 4 to 18 devices, so the matrix grows from 602 to 708 equations, and the phase bench keeps its 4717 time points. The new rows add five select_step runs (47.0 s together), one phase run at ff_hot with iref at 55 uA (11.1 s) and 20 operating points of interpolator_op. The design lever of the table above is not reached yet (finding R47), so the phase bench keeps three periods a code, and the projection stands.
+
+## Divider and integration benches
+
+The sign-off runs at commit 9392eef (`signoff run signoff/cml_divider.toml` and `signoff run signoff/cml_interpolator.toml`, each with eight runs sharing the machine) give these costs on the schematic, and `signoff sim signoff/cml_divider.toml divider --corner ss_cold --samples 0`, alone on the machine, gives the divider's cost against its budget of 10 s.
+
+| Bench | Runs a sign-off | CPU (s) | Time points | Equations | Non-zeros | Operating point |
+|---|---|---|---|---|---|---|
+| divider, ss_cold, alone | 1 of 35 | 8.51 | 3204 | 868 | 5036 | Newton, 73 iterations |
+| divider, ss_cold, in the sign-off run | 1 of 35 | 10.53 | 3204 | 868 | 5036 | Newton, 73 iterations |
+| integration, ss_cold | 1 of 5 | 17.41 | 5585 | 872 | 5080 | Newton, 93 iterations |
+| phase, ss_cold, same run | 1 of 38 | 14.59 | 4717 | 708 | 4000 | Newton, 26 iterations |
+
+The divider bench carries the whole interpolator as its load, so its matrix holds the interpolator's 708 equations beside about 160 of the divider. The integration bench costs the phase bench's windows, 2 ns of divider start before them and the divider's equations, and it rejects 365 time points at the divider's 4 GHz edges, where the phase bench rejects 66.
