@@ -90,8 +90,17 @@ con out_n 0 {cload}
 
 * Operating point
 * Start the interpolator near its solution, as the phase testbench does, and the divider in the
-* state that init sets. Shunt every node with 1 Gohm for the gate-only nets.
+* state that init sets. Shunt every node with 1 Gohm for the gate-only nets. Start the slices of
+* the adder at the level of the on pair too, because without them one mismatch sample at ss_hot
+* found no operating point.
 .options rshunt=1e9
+.nodeset v(xload.xadder.xslice0_0.tail)=0.24 v(xload.xadder.xslice0_0.cascode)=0.52 v(xload.xadder.xslice0_0.source1)=0.6 v(xload.xadder.xslice0_0.source2)=0.6
+.nodeset v(xload.xadder.xslice1_0.tail)=0.24 v(xload.xadder.xslice1_0.cascode)=0.52 v(xload.xadder.xslice1_0.source1)=0.6 v(xload.xadder.xslice1_0.source2)=0.6
+.nodeset v(xload.xadder.xslice1_1.tail)=0.24 v(xload.xadder.xslice1_1.cascode)=0.52 v(xload.xadder.xslice1_1.source1)=0.6 v(xload.xadder.xslice1_1.source2)=0.6
+.nodeset v(xload.xadder.xslice2_0.tail)=0.24 v(xload.xadder.xslice2_0.cascode)=0.52 v(xload.xadder.xslice2_0.source1)=0.6 v(xload.xadder.xslice2_0.source2)=0.6
+.nodeset v(xload.xadder.xslice2_1.tail)=0.24 v(xload.xadder.xslice2_1.cascode)=0.52 v(xload.xadder.xslice2_1.source1)=0.6 v(xload.xadder.xslice2_1.source2)=0.6
+.nodeset v(xload.xadder.xslice2_2.tail)=0.24 v(xload.xadder.xslice2_2.cascode)=0.52 v(xload.xadder.xslice2_2.source1)=0.6 v(xload.xadder.xslice2_2.source2)=0.6
+.nodeset v(xload.xadder.xslice2_3.tail)=0.24 v(xload.xadder.xslice2_3.cascode)=0.52 v(xload.xadder.xslice2_3.source1)=0.6 v(xload.xadder.xslice2_3.source2)=0.6
 .nodeset v(xdut.master_p)=1.2 v(xdut.master_n)=0.4 v(xdut.slave_p)=1.2 v(xdut.slave_n)=0.7
 .nodeset v(xdut.ck_p)=0.73 v(xdut.ck_n)=0.97 v(i_p)=1.2 v(i_n)=0.83 v(q_p)=1.2 v(q_n)=0.83
 .nodeset v(iref)=0.4 v(xload.vcas)=0.8 v(xload.vbuf)=0.42

@@ -20,7 +20,8 @@ PORTS = "clk_p clk_n init iref i_p i_n q_p q_n VDD VSS".split()
 def latch_module(sizing):
     """One CML D-latch, transparent while ck_track is high."""
     divider = sizing["divider"]
-    pair_size, clock_size, tail_size = mos(divider["pair"]), mos(divider["clock"]), mos(divider["tail"])
+    pair_size, hold_size = mos(divider["pair"]), mos(divider["hold_pair"])
+    clock_size, tail_size = mos(divider["clock"]), mos(divider["tail"])
     init_size, load_size = mos(divider["init"]), resistor(divider["load"])
 
     # Latch with an init device on each output
@@ -40,8 +41,8 @@ def latch_module(sizing):
         mtn = LV_NMOS(pair_size)(d=q_p, g=d_n, s=track, b=VSS)
 
         # Latching pair
-        mhp = LV_NMOS(pair_size)(d=q_n, g=q_p, s=hold, b=VSS)
-        mhn = LV_NMOS(pair_size)(d=q_p, g=q_n, s=hold, b=VSS)
+        mhp = LV_NMOS(hold_size)(d=q_n, g=q_p, s=hold, b=VSS)
+        mhn = LV_NMOS(hold_size)(d=q_p, g=q_n, s=hold, b=VSS)
 
         # Clock pair and tail
         mct = LV_NMOS(clock_size)(d=track, g=ck_track, s=tail, b=VSS)

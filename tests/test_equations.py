@@ -214,10 +214,12 @@ def test_divider_level_shift_by_hand():
 
 
 def test_divider_pairs_by_hand():
-    # 500 uA at 62.5 uA/um is 8 um, at 25 uA/um 20 um; 1.5 mA at 62.5 uA/um is 24 um
+    # 500 uA at 62.5 uA/um is 8 um, at 41.67 uA/um 12 um, at 16.67 uA/um 30 um; 1.5 mA at
+    # 62.5 uA/um is 24 um
     sizing = equations.divider_sizing()
     assert sizing["divider.pair"] == {"w_um": 8.0, "l_um": 0.13, "ng": 2}
-    assert sizing["divider.clock"] == {"w_um": 20.0, "l_um": 0.13, "ng": 4}
+    assert sizing["divider.hold_pair"] == {"w_um": 12.0, "l_um": 0.13, "ng": 3}
+    assert sizing["divider.clock"] == {"w_um": 30.0, "l_um": 0.13, "ng": 6}
     assert sizing["divider.buffer_pair"] == {"w_um": 24.0, "l_um": 0.13, "ng": 6}
 
 

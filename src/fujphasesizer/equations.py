@@ -141,12 +141,15 @@ class DividerTargets:
     swing_mv: float = 500.0
     load_ohm: float = 1000.0
     load_width_um: float = 1.0
-    # Pairs at L = 0.13 um, the tracking and latching pairs alike
+    # Pairs at L = 0.13 um, the latching pair wider than the tracking pair, so that a held latch
+    # keeps its state on a static clock and resolves faster after a release on a running clock
     pair_density_ua_per_um: float = 62.5
+    hold_density_ua_per_um: float = 41.67
     pair_finger_w_um: float = 4.0
-    # Clock pairs wide enough to switch fully on the static clock, so that a held latch keeps its
-    # state at the hot corners, where 10 um let the tracking pair's share flip it
-    clock_density_ua_per_um: float = 25.0
+    # Clock pairs wide enough to switch nearly fully on the static clock, because the tracking
+    # pair's share of the tail pushes against a held state. With 10 um clock pairs and latching
+    # pairs as narrow as the tracking pairs, 18 of 30 mismatch samples at ff_hot lost it.
+    clock_density_ua_per_um: float = 16.67
     clock_finger_w_um: float = 5.0
     # Output buffers, which drive the interpolator's input network of about 250 fF a pin with a
     # time constant near 70 ps, and keep its code-dependent load off the latches
@@ -415,6 +418,7 @@ def divider_sizing(targets=DividerTargets()):
 
     # Size the pairs and the clock pairs for their current densities at full steer
     pair_w = round_up(tail_current / targets.pair_density_ua_per_um, targets.pair_finger_w_um)
+    hold_w = round_up(tail_current / targets.hold_density_ua_per_um, targets.pair_finger_w_um)
     clock_w = round_up(tail_current / targets.clock_density_ua_per_um, targets.clock_finger_w_um)
     buffer_pair_w = round_up(buffer_current / targets.buffer_pair_density_ua_per_um, targets.pair_finger_w_um)
 
@@ -446,6 +450,7 @@ def divider_sizing(targets=DividerTargets()):
             ),
         },
         "divider.pair": device(pair_w, MOS_MIN_L_UM, fingers(pair_w, targets.pair_finger_w_um)),
+        "divider.hold_pair": device(hold_w, MOS_MIN_L_UM, fingers(hold_w, targets.pair_finger_w_um)),
         "divider.clock": device(clock_w, MOS_MIN_L_UM, fingers(clock_w, targets.clock_finger_w_um)),
         "divider.tail": device(tail_units * finger_w, length, tail_units),
         "divider.buffer_pair": device(
@@ -540,7 +545,7 @@ BLOCKS = {
     "divider": Block(
         title="CML divide-by-two",
         mos=(
-            "divider.pair", "divider.clock", "divider.tail", "divider.buffer_pair", "divider.buffer_tail",
+            "divider.pair", "divider.hold_pair", "divider.clock", "divider.tail", "divider.buffer_pair", "divider.buffer_tail",
             "divider.reference", "divider.init",
         ),
         resistors=("divider.load", "divider.buffer_load", "divider.shift", "divider.shift_down"),
