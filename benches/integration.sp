@@ -30,7 +30,12 @@ vinit init 0 pwl(0 {vdd} {release-25p} {vdd} {release+25p} 0)
 * Divider, its outputs the source nodes of the measurement
 * Take the reference crossing at the divider's outputs, where the interpolator's inputs are.
 xdivider clk_p clk_n init iref_divider i_p_source i_n_source q_p_source q_n_source vdd_divider 0 cml_divider
-.nodeset v(xdivider.master_p)=1.2 v(xdivider.master_n)=0.6 v(xdivider.slave_p)=1.2 v(xdivider.slave_n)=0.7
+* Start the divider in the state that init sets, and the interpolator's clock lines and outputs
+* where that state puts them, in place of the levels that the shared nodesets give
+.nodeset v(xdivider.master_p)=1.2 v(xdivider.master_n)=0.4 v(xdivider.slave_p)=1.2 v(xdivider.slave_n)=0.7
+.nodeset v(xdivider.ck_p)=0.73 v(xdivider.ck_n)=0.97 v(i_p)=1.2 v(i_n)=0.83 v(q_p)=1.2 v(q_n)=0.83
+.nodeset v(xdut.clk1_p)=1.2 v(xdut.clk1_n)=0.83 v(xdut.clk2_p)=1.2 v(xdut.clk2_n)=0.83
+.nodeset v(xdut.adder_p)=1.2 v(xdut.adder_n)=0.83 v(xdut.stage1_p)=1.2 v(xdut.stage1_n)=0.7 v(out_p)=1.2 v(out_n)=0.67
 
 * Wiring between the blocks
 cip i_p_source 0 {cload}

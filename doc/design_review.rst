@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings against the interpolator and divider plan, the change that each one caused, and the test or run that covers it. A finding is closed when its covering part is built and the test or run has passed. It is open while that part is not built yet, and the pending list in signoff/pending then still holds the part. Runs named here are reported under runs/.
 
-Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator. R36 to R40 come from a review of the whole-interpolator schematic, with runs of the CI form against a 20 ns dwell, a circuit review and runs of the block with the extracted adder in place of its schematic (the mixed view). R41 to R44 come from a review of the changed plan that followed, worked through by reading and arithmetic, and R45 and R46 from a cost study on the mixed view. R47 comes from the runs of one-position steps in two-period windows against a 20 ns dwell, and R48 from the mismatch runs of the divider at every corner.
+Findings R1 to R17 come from the first review of the plan and the check runs after it. R18 and R19 come from a second review that read the plan and the specification without simulating. R20 comes from the first extracted runs of the adder. R21 to R26 come from the review of the first adder landing, which consisted of a layout review, a cost study of the adder bench and runs of the schematic adder with an ideal vcas. R27 to R30 come from a review of the changed plan that was worked through on the extracted adder. R31 and R32 come from a schematic study of the adder's steering with ideal vtail and vcas. R33 to R35 come from the schematic runs of the whole interpolator. R36 to R40 come from a review of the whole-interpolator schematic, with runs of the CI form against a 20 ns dwell, a circuit review and runs of the block with the extracted adder in place of its schematic (the mixed view). R41 to R44 come from a review of the changed plan that followed, worked through by reading and arithmetic, and R45 and R46 from a cost study on the mixed view. R47 comes from the runs of one-position steps in two-period windows against a 20 ns dwell, and R48 and R49 from the mismatch runs of the divider at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +121,13 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - The divider is signed off into 30 fF, but the passive selector makes it drive the adder's gates through its own output resistance. A 750 ohm divider output in series with the selector raises the adder input time constant from about 90 to 190 ps and drops the 2 GHz swing at the adder, so each block can pass its rows while the pair fails.
      - breaks swing and dnl of the pair
      - Before the whole interpolator is laid out, the integration bench (divider driving the interpolator) runs at every corner and fails CI on the locked DNL, INL and swing limits. The divider bench loads each output with the interpolator's input network instead of a bare 30 fF.
-     - The adder sweep in runs/adder.md shows the effect on the adder alone: raising the stand-in resistance from 400 to 800 ohm at ff_hot drops the worst-code swing from 143 to 80 mV. The divider drives the interpolator's pins through output buffers of 250 ohm, and the divider bench loads them with the whole interpolator. The integration bench reads a DNL of 0.208 to 0.285 LSB, an INL of 0.243 to 0.329 LSB and 452 to 545 mVpp at the five corners on the schematic, and the rows integration_dnl, integration_inl and integration_swing hold them (runs/divider-schematic.md, run I).
+     - The adder sweep in runs/adder.md shows the effect on the adder alone: raising the stand-in resistance from 400 to 800 ohm at ff_hot drops the worst-code swing from 143 to 80 mV. The divider drives the interpolator's pins through output buffers of 250 ohm, and the divider bench loads them with the whole interpolator. The integration bench reads a DNL of 0.216 to 0.278 LSB, an INL of 0.251 to 0.333 LSB and 456 to 546 mVpp at the five corners on the schematic, and the rows integration_dnl, integration_inl and integration_swing hold them (runs/divider-schematic.md, run O).
      - closed on the schematic, open until both blocks are laid out
    * - R19
      - The AC-coupled clock lets the divider lose its initialised state before the clock starts. With a static clock and the coupling settled, both clock-pair gates sit at the re-bias level, so the tracking and latching pairs of each latch carry half the tail current and the two latches form a free-running ring once init is released. I and Q then lock in either of two phases 180 degrees apart, and divider.running and divider.quadrature_deg accept both.
      - breaks start
      - The clock reaches the clock pairs through a DC level shift (a resistor drop bypassed by cap_cmim), so that a static clock holds the latches. The divider bench also requires the same I polarity against the clock for several waits between init release and clock start.
-     - The divider bench runs three static-clock starts with waits of 0.3, 2.6 and 8.4 master periods, one of them after a run that leaves I low, so that init must flip the held master. I rises on the same clock edge parity in every sample at tt and at every corner (runs/divider-schematic.md, run H).
+     - The divider bench runs three static-clock starts with waits of 0.3, 2.6 and 8.4 master periods, one of them after a run that leaves I low, so that init must flip the held master. I rises on the same clock edge parity in every sample at tt and at every corner (runs/divider-schematic.md, run N).
      - closed on the schematic, open until the divider is laid out
    * - R20
      - The switch and bias plan for the cascode gates did not hold after extraction. With the switch PMOS body at VDD and its source at vcas, the PMOS barely turned on, and with 1.1 pF on vcas the net fell by up to 150 mV when the codes stepped every nanosecond. At ss_cold the bit-2 cascodes then left the tails without a path for about 0.5 ns after the code 4 to 3 step, and the window's supply current fell to 0.46 mA.
@@ -265,8 +265,8 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - A divider that just meets its 5.7 degree quadrature row adds about 0.13 LSB to the mid-code step, which takes the integration bench past 0.5 LSB of DNL at ff_cold.
      - breaks dnl in the integration bench
      - The divider is designed to 3 degrees, derived from the interpolator's worst settled DNL, and the integration bench runs at ff_cold first.
-     - The divider bench reads 0.36 to 0.44 degrees at the five corners and up to 3.73 degrees over 30 samples at tt. The integration bench reads 0.285 LSB of DNL at ff_cold, the worst corner (runs/divider-schematic.md, runs H and I). No integration run has mismatch yet.
-     - closed at the corners on the schematic, open for mismatch
+     - The divider bench reads 0.38 to 0.43 degrees at the five corners and up to 3.52 degrees over 30 samples at tt. The integration bench reads 0.278 LSB of DNL at ff_cold and 0.273 LSB at ss_cold, and over 30 samples at tt with mismatch in both blocks up to 0.490 LSB, outside CI (runs/divider-schematic.md, runs N, O and Q).
+     - closed at the corners on the schematic, open for mismatch, where the margin is 0.01 LSB
    * - R43
      - The equations have no corner, temperature or supply, so they give one headroom margin where the block has 64.9 mV at ss_cold and 27.1 mV at ss_hot, and cannot refuse a sizing that leaves a device out of saturation at a corner.
      - the search cannot refuse points before simulating them
@@ -298,8 +298,14 @@ Findings R1 to R17 come from the first review of the plan and the check runs aft
      - runs/settling.md, one-position steps in two-period windows, at the five corners and the screening at ss_hot. After the select drivers and the headroom change the largest difference is 0.040 to 0.119 LSB, still over 0.05 LSB at four corners.
      - open
    * - R48
-     - With mismatch at ff_hot the divider can lose a held state on a static clock. In 2 samples at ff_hot the master, held by the latching pair after init was released, drifted over the wait of 8.4 master periods and started case 2 in the wrong polarity. They are 2 of the 18 samples that failed with 10 um clock pairs, and the other 12 samples at ff_hot were not rerun. The static clock difference of about 240 mV at the clock pairs leaves part of the tail in the tracking pair, which pushes against the held state, and the mismatch rows judge only tt.
+     - With mismatch at ff_hot the divider lost a held state on a static clock. With latching pairs as narrow as the tracking pairs and 10 um clock pairs, 18 of 30 samples at ff_hot drifted over the wait of 8.4 master periods after init was released and started case 2 in the wrong polarity. The static clock difference of about 240 mV at the clock pairs leaves part of the tail in the tracking pair, which pushes against the held state, and the mismatch rows judge only tt.
      - breaks start at ff_hot with mismatch
-     - None yet. Clock pairs of 20 um in place of 10 um took the count on those 18 samples from 18 to 2. A larger static clock difference at the clock pairs or a latching pair that holds more of the tail is the next step.
-     - runs/divider-schematic.md, runs F and G. The divider bench with 30 samples at ff_hot, outside CI.
+     - Latching pairs of 12 um against tracking pairs of 8 um, and clock pairs of 30 um.
+     - runs/divider-schematic.md, runs F, L, M and P. With 30 samples at each of the five corners every held state survives. The runs at corners other than tt are outside CI.
+     - closed on the schematic
+   * - R49
+     - Init released on the running clock late in the master's transparent phase leaves the master near balance, and it can take more than three master periods to resolve. The bench releases case 3 at a fixed 0.37 of a master period, and the window that fails moves with the sizes and the mismatch. One of 120 samples at ss_hot, ss_cold, ff_cold and ff_hot misses divider.running there, and the first edges after such a release are up to 15 degrees off quadrature, which divider.quadrature_deg leaves out by starting at the eighth master period.
+     - breaks start for a release on a running clock
+     - None in the divider. A release sampled by the clock, as "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" samples its reset signals (Sections III and IV), would remove the window. Wider latching pairs narrowed it, and a sweep of ten release phases at the five corners found no miss.
+     - runs/divider-schematic.md, runs M and P, and divider.quadrature_start_deg in every divider run.
      - open

@@ -136,13 +136,13 @@ Each select driver grows from 4 to 18 devices, so the matrix grows from 602 to 7
 
 ## Divider and integration benches
 
-The sign-off runs at commit 9392eef (`signoff run signoff/cml_divider.toml` and `signoff run signoff/cml_interpolator.toml`, each with eight runs sharing the machine) give these costs on the schematic, and `signoff sim signoff/cml_divider.toml divider --corner ss_cold --samples 0`, alone on the machine, gives the divider's cost against its budget of 10 s.
+The sign-off runs at commit 87683cb (`signoff run signoff/cml_divider.toml` and `signoff run signoff/cml_interpolator.toml`, each with eight runs sharing the machine) give these costs on the schematic, and `signoff sim signoff/cml_divider.toml divider --corner ss_cold --samples 0`, alone on the machine, gives the divider's cost against its budget of 10 s.
 
 | Bench | Runs a sign-off | CPU (s) | Time points | Equations | Non-zeros | Operating point |
 |---|---|---|---|---|---|---|
-| divider, ss_cold, alone | 1 of 35 | 8.51 | 3204 | 868 | 5036 | Newton, 73 iterations |
-| divider, ss_cold, in the sign-off run | 1 of 35 | 10.53 | 3204 | 868 | 5036 | Newton, 73 iterations |
-| integration, ss_cold | 1 of 5 | 17.41 | 5585 | 872 | 5080 | Newton, 93 iterations |
-| phase, ss_cold, same run | 1 of 38 | 14.59 | 4717 | 708 | 4000 | Newton, 26 iterations |
+| divider, ss_cold, alone | 1 of 35 | 8.21 | 3204 | 868 | 5036 | Newton, 79 iterations |
+| divider, ss_cold, in the sign-off run | 1 of 35 | 7.83 | 3204 | 868 | 5036 | Newton, 79 iterations |
+| integration, ss_cold | 1 of 5 | 15.91 | 5240 | 872 | 5080 | gmin stepping, 734 iterations |
+| phase, ss_cold, same run | 1 of 38 | 11.62 | 4717 | 708 | 4000 | Newton, 26 iterations |
 
-The divider bench carries the whole interpolator as its load, so its matrix holds the interpolator's 708 equations beside about 160 of the divider. The integration bench costs the phase bench's windows, 2 ns of divider start before them and the divider's equations, and it rejects 365 time points at the divider's 4 GHz edges, where the phase bench rejects 66.
+The divider bench carries the whole interpolator as its load, so its matrix holds the interpolator's 708 equations beside about 160 of the divider. The integration bench costs the phase bench's windows, 2 ns of divider start before them and the divider's equations. At 9392eef, where the divider's clock pairs were 20 um and its latching pairs 8 um, the integration run at ss_cold took 17.41 s with 5585 time points and found its operating point by Newton in 93 iterations. On the 2-core CI run of that commit the divider's sign-off took 164 s and the interpolator's 492 s. The integration deck now starts the divider and the interpolator's clock lines in the state that init sets. With that change `signoff sim signoff/cml_interpolator.toml integration --schematic --corner ss_cold,tt,ff_hot --samples 0 -j 3` found each operating point by Newton in 61 to 74 iterations and printed the same DNL and INL as run O of runs/divider-schematic.md.

@@ -17,6 +17,13 @@ These runs size the CML divide-by-two and judge it with the divider testbench an
 | I | 9392eef | `signoff run signoff/cml_interpolator.toml` |
 | J | 9392eef | `signoff sim signoff/cml_divider.toml divider --corner ss_cold --samples 0`, alone on the machine |
 | K | the run folder of H at tt, with ngspice measures of one I-to-Q edge pair added to the deck | ngspice |
+| L | 9392eef | `signoff sim signoff/cml_divider.toml divider --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 6` |
+| M | the run folders of L, with the adder's slices given nodesets, and the divider rebuilt from changed design targets, 6 variants of 67 runs each, then 10 release phases of case 3 at the five corners for 3 of them | ngspice on copies of the run folders |
+| N | 87683cb | `signoff run signoff/cml_divider.toml` |
+| O | 87683cb | `signoff run signoff/cml_interpolator.toml` |
+| P | 87683cb | `signoff sim signoff/cml_divider.toml divider --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 8` |
+| Q | 87683cb | `signoff sim signoff/cml_interpolator.toml integration --schematic --corner tt --samples 30 -j 8` |
+| R | 87683cb | `signoff sim signoff/cml_divider.toml divider --corner ss_cold --samples 0`, alone on the machine |
 
 ## From the first sizing to the buffered latches
 
@@ -36,7 +43,7 @@ In runs A to E every case ran an even number of master periods, so the clock alw
 
 Run G rebuilt the divider from changed design targets and reran the failing folders of run F with the tt samples and the five corners.
 
-| Variant | Change against run D | Failing runs | Largest quadrature error (degrees) |
+| Variant | Change against run D | Failing runs | Largest quadrature error from the fourth master period (degrees) |
 |---|---|---|---|
 | clock25 | clock pair 25 um | 8 of 36 | 7.8 |
 | P | latch pairs 12 um, clock pair 25 um, clock shifted to 0.8 V | 6 of 36 | 10.4 |
@@ -53,38 +60,63 @@ Run G rebuilt the divider from changed design targets and reran the failing fold
 
 A wider clock pair keeps the held state, because the static clock then switches it fully. The quadrature error of the variants was dominated by two slow effects. The level shift at 25 uA a line has a time constant near 1.4 ns, and any error in its compensation leaves a duty-cycle error at the clock pairs that decays over several nanoseconds after a clock start. A smaller bypass made this worse (variants S20 and S30). Variant U raised the level-shift current to 100 uA a line, which cuts that time constant to about 0.35 ns, and gave 0.37 to 1.01 degrees at the five corners. Its tt samples all ran, except one whose operating point failed. The largest errors of variant U sat in case 3, the release on the running clock. Variant U is the design of 9392eef, whose bench also starts the interpolator's clock lines where init puts the divider's outputs, and every run of H converged.
 
-Two of the 18 ff_hot samples of run F that lost the held state still lose it with variant U. The mismatch rows judge only tt, so no row sees this (design review, R48).
+Two of the 18 ff_hot samples of run F that lost the held state still lose it with variant U.
+
+## The design of 9392eef
+
+Runs H to K judge variant U. Every row of signoff/cml_divider.toml was met on the schematic. The quadrature error lay from 0.36 to 0.44 degrees at the five corners, and up to 3.73 degrees over the 30 samples at tt. The integration bench read a DNL of 0.208 to 0.285 LSB. The bench took 8.51 s of CPU at ss_cold alone on the machine.
+
+Run K measured the first steady rising and falling edge pair of case 3 at tt with ngspice's own measures. They put Q 0.58 and 0.37 degrees late. Linear crossings of the written waveform, as the post script takes them, put the same edges 0.34 and 0.37 degrees late. The two methods differ by 0.34 ps on the rising I crossing and agree within 0.01 ps on the other three.
+
+Run L ran 30 mismatch samples at every corner. Samples 10 and 28 at ff_hot lost the held state before case 2, sample 13 at ss_cold missed the release on the running clock, and sample 12 at ss_hot found no operating point.
+
+## Latching pairs wider than the tracking pairs
+
+Run M started the adder's slices near their operating point, which gave sample 12 at ss_hot its operating point by Newton, and rebuilt the divider for six variants. The folders were the 30 samples at tt and at ff_hot, the five corners, and the two other failing samples of run L.
+
+| Variant | Change against 9392eef | Failing runs of 67 | Largest quadrature error, tt samples (degrees) | Largest quadrature error, ff_hot samples (degrees) | Least swing at a corner (mVpp) |
+|---|---|---|---|---|---|
+| base | none | 3 | 3.73 | 3.78 | 252.8 |
+| H12 | latching pairs 12 um | 1 (ss_hot, release on the running clock) | | | |
+| C30 | clock pairs 30 um | 5 | | | |
+| H12C30 | latching pairs 12 um, clock pairs 30 um | 0 | 3.52 | 4.71 | 267.2 |
+| HCB | as H12C30, buffer pairs 36 um | 9 | 6.43 | 8.75 | 237.0 |
+| HCT | as H12C30, tracking pairs 12 um | 0 | 4.54 | 4.98 | 260.0 |
+
+A wider latching pair holds the state against the tracking pair's share of the tail. Wider clock pairs alone made the held state worse, and wider buffer or tracking pairs loaded the latches and raised the mismatch error. Run M then moved the release of case 3 to ten phases of the master period, from 0.05 to 0.95, at the five corners. The base design missed one of the 50 (ss_hot at 0.45), and H12 and H12C30 missed none. The window in which a release leaves the master too near balance is narrower than a tenth of a period, and it moves with the sizes, so a fixed release phase can meet it at one corner of one design, as H12 did at ss_hot. H12C30 is the design of 87683cb.
 
 ## Sign-off figures
 
-Run H gives the divider's figures at the five corners.
+Run N gives the divider's figures at the five corners.
 
 | Corner | running | Quadrature (degrees) | Quadrature from the fourth period (degrees) | Swing at the pins (mVpp) | Supply (mA) |
 |---|---|---|---|---|---|
-| tt | 1 | 0.401 | 0.848 | 289.8 | 3.779 |
-| ss_cold | 1 | 0.396 | 1.012 | 297.4 | 3.426 |
-| ss_hot | 1 | 0.356 | 0.369 | 283.4 | 3.683 |
-| ff_cold | 1 | 0.436 | 0.744 | 283.7 | 3.924 |
-| ff_hot | 1 | 0.372 | 0.372 | 252.8 | 4.216 |
+| tt | 1 | 0.405 | 1.322 | 289.5 | 3.786 |
+| ss_cold | 1 | 0.397 | 1.492 | 293.5 | 3.423 |
+| ss_hot | 1 | 0.379 | 1.039 | 286.3 | 3.690 |
+| ff_cold | 1 | 0.427 | 2.152 | 283.1 | 3.933 |
+| ff_hot | 1 | 0.380 | 0.904 | 267.2 | 4.230 |
 
-Every one of the 30 mismatch samples at tt runs. Their quadrature error lies from 0.55 to 3.73 degrees (sample 23), and from the fourth period up to 5.84 degrees (sample 4), where the first edge pair after the release on the running clock carries it. The least swing of a sample is 256.7 mVpp. Every row of signoff/cml_divider.toml is met on the schematic, and each stays open until the divider is laid out.
+Every one of the 30 mismatch samples at tt runs. Their quadrature error lies from 0.55 to 3.52 degrees (sample 6). From the fourth period it reaches 14.84 degrees (sample 9), on the falling edge pair that follows the release on the running clock, and the later falling edges of that case read 2.7 to 3.1 degrees. The least swing of a sample is 256.4 mVpp. Every row of signoff/cml_divider.toml is met on the schematic, and each stays open until the divider is laid out.
 
-The design aimed at 3 degrees (design review, R42). The corners lie far below it, and 3 of the 30 samples lie above it, so the divider's mismatch share is what the integration bench must absorb. It runs at the corners only.
+Run P ran 30 samples at each of the other four corners. Every held state survived, and 119 of the 120 samples ran. Sample 13 at ss_hot missed the release on the running clock (design review, R49). The largest quadrature error was 3.16 degrees at ss_cold, 4.65 at ss_hot, 3.50 at ff_cold and 4.71 at ff_hot, and the least swing 239.7 mVpp at ff_hot.
 
-Run I gives the integration bench, the divider driving the interpolator, at the five corners.
+The design aimed at 3 degrees (design review, R42). The corners lie far below it, and 6 of the 30 samples at tt lie above it, so the divider's mismatch share is what the integration bench must absorb.
+
+Run O gives the integration bench, the divider driving the interpolator, at the five corners.
 
 | Corner | DNL (LSB) | INL (LSB) | Swing (mVpp) | Corner pair (LSB) | Interpolator supply (mA) | Settle (LSB, code) |
 |---|---|---|---|---|---|---|
-| tt | 0.2497 | 0.2715 | 523.8 | 0.0465 | 2.087 | 0.232, 20 |
-| ss_cold | 0.2718 | 0.3092 | 544.6 | 0.0392 | 1.974 | 0.392, 20 |
-| ss_hot | 0.2085 | 0.2610 | 509.5 | 0.0532 | 2.070 | 0.232, 20 |
-| ff_cold | 0.2854 | 0.3293 | 509.6 | 0.0358 | 2.130 | 0.129, 8 |
-| ff_hot | 0.2079 | 0.2427 | 452.0 | 0.0448 | 2.274 | 0.113, 16 |
+| tt | 0.2546 | 0.2894 | 521.4 | 0.0426 | 2.086 | 0.156, 4 |
+| ss_cold | 0.2731 | 0.3323 | 546.2 | 0.0409 | 1.974 | 0.261, 20 |
+| ss_hot | 0.2163 | 0.2748 | 507.4 | 0.0549 | 2.070 | 0.230, 4 |
+| ff_cold | 0.2779 | 0.3295 | 509.3 | 0.0358 | 2.129 | 0.111, 4 |
+| ff_hot | 0.2247 | 0.2505 | 456.1 | 0.0454 | 2.275 | 0.136, 16 |
 
-Every integration row is met. The figures lie below those of the phase bench with its trapezoidal inputs (DNL 0.265 to 0.418 LSB in the same run), because the buffers drive the interpolator with nearly sinusoidal edges, which move its law toward the arctan law. The settling figure reaches 0.39 LSB, at the indices that follow a step where every slice swaps or a selector switches (8, 16 and 20). No row judges it.
+Every integration row is met. The figures lie below those of the phase bench with its trapezoidal inputs (DNL 0.265 to 0.418 LSB in the same run), because the buffers drive the interpolator with nearly sinusoidal edges, which move its law toward the arctan law. The settling figure reaches 0.26 LSB, at indices that follow a step where a selector switches or many slices swap (4, 16 and 20). No row judges it.
 
-## Cost and a second measurement
+Run Q ran the integration bench on 30 mismatch samples at tt, with mismatch in both blocks. The DNL reached 0.490 LSB (sample 6), the INL 0.683 LSB (sample 9), and the least swing was 474.8 mVpp. No row judges the integration bench with mismatch, and the DNL lies 0.01 LSB inside the interpolator's limit (design review, R42).
 
-Run J took 8.51 s of CPU at ss_cold, with 3,204 time points, 9,500 iterations and an operating point by Newton, against the budget of 10 s a divider run. In run I the integration bench took 17.3 s at ss_cold with 5,585 time points, while eight runs shared the machine.
+## Cost
 
-Run K measured the first steady rising and falling edge pair of case 3 at tt with ngspice's own measures. They put Q 0.58 and 0.37 degrees late. Linear crossings of the written waveform, as the post script takes them, put the same edges 0.34 and 0.37 degrees late. The two methods differ by 0.34 ps on the rising I crossing and agree within 0.01 ps on the other three.
+Run R took 8.21 s of CPU at ss_cold, with 3,204 time points, 9,467 iterations and an operating point by Newton, against the budget of 10 s a divider run. In run O the integration bench took 15.9 s at ss_cold with 5,240 time points, and its operating point came by gmin stepping, while eight runs shared the machine.
