@@ -164,7 +164,7 @@ The extracted adder is flat, so a probe into its instances, such as the adder ma
 
 ## Divider
 
-The CML divide-by-two makes I, Ibar, Q and Qbar at 2 GHz from the 4 GHz master clock. A master and a slave CML latch run in negative feedback. Each latch has a tracking pair, a latching pair, a clock pair, a tail mirrored from iref and rppd loads. The master is transparent while clk_p is high and takes the complement of the slave, and the slave is transparent while clk_p is low, so Q lags I by a quarter period. Each latch drives a CML output buffer, which carries the interpolator's input network and keeps its code-dependent load off the latches.
+The CML divide-by-two makes I, Ibar, Q and Qbar at 2 GHz from the 4 GHz master clock. A master and a slave CML latch run in negative feedback. Each latch has a tracking pair, a latching pair, a clock pair, a tail mirrored from iref and rppd loads. The latching pair is wider than the tracking pair, so that a held latch keeps its state on a static clock. The master is transparent while clk_p is high and takes the complement of the slave, and the slave is transparent while clk_p is low, so Q lags I by a quarter period. Each latch drives a CML output buffer, which carries the interpolator's input network and keeps its code-dependent load off the latches.
 
 The master clock reaches the clock pairs through a DC level shift. A resistor divider takes each clock line from its common mode of 1.05 V to 0.85 V, and a cap_cmim across the upper resistor gives the divider a flat response. A static clock therefore holds the latches, with the master latching and the slave transparent while clk_p is low. Init pulls the master's negative output low through a small NMOS, which sets I high. The other three outputs carry the same device held off, so all four latch outputs see equal loads.
 
