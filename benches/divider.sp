@@ -29,6 +29,8 @@
 .param release_phase=0.37
 .param release3={start3+(8+release_phase)*period}
 .param end3={release3+14*period}
+* Cap the internal step at 10 ps, which moved the quadrature error at tt and ff_cold by at most
+* 0.01 degrees against 2 ps
 .param maxstep=10p
 .csparam period={period}
 .csparam level={vdd-vswing/2}

@@ -24,6 +24,7 @@ These runs size the CML divide-by-two and judge it with the divider testbench an
 | P | 87683cb | `signoff sim signoff/cml_divider.toml divider --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 30 -j 8` |
 | Q | 87683cb | `signoff sim signoff/cml_interpolator.toml integration --schematic --corner tt --samples 30 -j 8` |
 | R | 87683cb | `signoff sim signoff/cml_divider.toml divider --corner ss_cold --samples 0`, alone on the machine |
+| S | 87683cb | `signoff sim signoff/cml_divider.toml divider --corner tt,ff_cold --samples 0 --at maxstep=2p -j 2` |
 
 ## From the first sizing to the buffered latches
 
@@ -120,3 +121,5 @@ Run Q ran the integration bench on 30 mismatch samples at tt, with mismatch in b
 ## Cost
 
 Run R took 8.21 s of CPU at ss_cold, with 3,204 time points, 9,467 iterations and an operating point by Newton, against the budget of 10 s a divider run. In run O the integration bench took 15.9 s at ss_cold with 5,240 time points, and its operating point came by gmin stepping, while eight runs shared the machine.
+
+Run S capped the internal step at 2 ps in place of 10 ps. The quadrature error moved from 0.405 to 0.395 degrees at tt and from 0.427 to 0.426 degrees at ff_cold, and the swing by under 1 mV. The figure from the fourth period moved from 2.15 to 1.37 degrees at ff_cold, because it rests on the edges that resolve a release on the running clock. Each 2 ps run took about 27 s of CPU.
