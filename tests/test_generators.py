@@ -21,13 +21,18 @@ def generate(sizing, output, generator="cml_adder.py"):
     )
 
 
+def written_netlist(tmp_path_factory, sizing, cell):
+    """Text of a cell's netlist, written by its generator into a fresh folder."""
+    output = tmp_path_factory.mktemp("netlist") / f"{cell}.spice"
+    done = generate(sizing, output, f"{cell}.py")
+    assert done.returncode == 0, done.stderr
+    print(f"generators: {cell} written")
+    return output.read_text()
+
+
 @pytest.fixture(scope="module")
 def adder_netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("netlist") / "cml_adder.spice"
-    done = generate(SIZING, output)
-    assert done.returncode == 0, done.stderr
-    print("generators: cml_adder written")
-    return output.read_text()
+    return written_netlist(tmp_path_factory, SIZING, "cml_adder")
 
 
 def instances(text, subcircuit):
@@ -37,6 +42,11 @@ def instances(text, subcircuit):
     return [card.split() for card in cards if card.startswith("x")]
 
 
+def model_of(card):
+    """Model or subcircuit name of an instance card."""
+    return next(word for word in reversed(card) if "=" not in word)
+
+
 def test_adder_ports_in_order(adder_netlist):
     header = re.search(r"(?m)^\.SUBCKT cml_adder\n\+ (.*)$", adder_netlist)[1].split()
     assert header == "clk1_p clk1_n clk2_p clk2_n sel0 sel1 sel2 vtail vcas out_p out_n VDD VSS".split()
@@ -44,7 +54,7 @@ def test_adder_ports_in_order(adder_netlist):
 
 def test_adder_device_counts(adder_netlist):
     top = instances(adder_netlist, "cml_adder")
-    models = [next(word for word in reversed(card) if "=" not in word) for card in top]
+    models = [model_of(card) for card in top]
     assert models.count("cml_adder_slice") == 7
     assert models.count("cml_adder_steer") == 3
     assert models.count("rppd") == 14
@@ -123,16 +133,7 @@ def test_bench_sizes(tmp_path):
 # Whole interpolator
 @pytest.fixture(scope="module")
 def interpolator_netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("netlist") / "cml_interpolator.spice"
-    done = generate(SIZING, output, "cml_interpolator.py")
-    assert done.returncode == 0, done.stderr
-    print("generators: cml_interpolator written")
-    return output.read_text()
-
-
-def model_of(card):
-    """Model or subcircuit name of an instance card."""
-    return next(word for word in reversed(card) if "=" not in word)
+    return written_netlist(tmp_path_factory, SIZING, "cml_interpolator")
 
 
 def test_interpolator_ports_in_order(interpolator_netlist):
@@ -264,16 +265,7 @@ DIVIDER_SIZING = ROOT / "designs" / "cml_divider.toml"
 
 @pytest.fixture(scope="module")
 def divider_netlist(tmp_path_factory):
-    output = tmp_path_factory.mktemp("netlist") / "cml_divider.spice"
-    done = generate(DIVIDER_SIZING, output, "cml_divider.py")
-    assert done.returncode == 0, done.stderr
-    print("generators: cml_divider written")
-    return output.read_text()
-
-
-def model_of(card):
-    """The model or subcircuit name of an instance card."""
-    return next(word for word in reversed(card) if "=" not in word)
+    return written_netlist(tmp_path_factory, DIVIDER_SIZING, "cml_divider")
 
 
 def test_divider_ports_in_order(divider_netlist):
