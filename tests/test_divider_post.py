@@ -1,7 +1,6 @@
 """Divider post-processing."""
 
 import math
-import shutil
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -12,6 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import divider_post  # noqa: E402
+from post_runs import copy_case as copy_committed  # noqa: E402
+from post_runs import replace_line, run_main  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "divider"
 
@@ -32,18 +33,12 @@ HAND = {
 
 def run_post(folder, monkeypatch, capsys):
     """Run main on a folder and read back its figures."""
-    monkeypatch.setattr(sys, "argv", ["divider_post.py", str(folder)])
-    code = divider_post.main()
-    out = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in out.out.splitlines())
-    return code, {name: float(value) for name, value in figures.items()}, out.err
+    return run_main(divider_post, folder, monkeypatch, capsys)
 
 
 def copy_case(name, folder):
     """A writable copy of a committed case."""
-    target = folder / name
-    shutil.copytree(CASES / name, target)
-    return target
+    return copy_committed(CASES, name, folder)
 
 
 def test_hand_case(tmp_path, monkeypatch, capsys):
@@ -337,13 +332,6 @@ def test_last_crossing_bound(distance, running, tmp_path, monkeypatch, capsys):
 
 
 # Broken runs
-def replace_line(path, old, new):
-    """Replace one line of a text file, which must hold it."""
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-
-
 def wave_rows(folder):
     """Lines of the waveform file."""
     return (folder / divider_post.WAVE_FILE).read_text().splitlines()

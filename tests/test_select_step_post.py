@@ -1,6 +1,5 @@
 """Select-step post-processing."""
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import select_step_post  # noqa: E402
+from post_runs import copy_case as copy_committed  # noqa: E402
+from post_runs import replace_line, run_main  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "select_step"
 
@@ -31,18 +32,12 @@ HAND = {
 
 def run_post(folder, monkeypatch, capsys):
     """Run main on a folder and read back its figures."""
-    monkeypatch.setattr(sys, "argv", ["select_step_post.py", str(folder)])
-    code = select_step_post.main()
-    out = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in out.out.splitlines())
-    return code, {name: float(value) for name, value in figures.items()}, out.err
+    return run_main(select_step_post, folder, monkeypatch, capsys)
 
 
 def copy_case(name, folder):
     """A writable copy of a committed case."""
-    target = folder / name
-    shutil.copytree(CASES / name, target)
-    return target
+    return copy_committed(CASES, name, folder)
 
 
 def test_hand_case(tmp_path, monkeypatch, capsys):
@@ -124,13 +119,6 @@ def test_least_gap_picks_the_first_on_a_tie():
 
 
 # Broken runs
-def replace_line(path, old, new):
-    """Replace one line of a text file, which must hold it."""
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-
-
 def wave_rows(folder):
     """Lines of the waveform file."""
     return (folder / "select_wave.dat").read_text().splitlines()
