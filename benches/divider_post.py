@@ -201,11 +201,11 @@ def polarity(wave, segment, bench, source):
 
 
 # Quadrature
-def quadrature_errors(wave, segment, bench, begin, source):
-    """Signed I-to-Q errors in degrees from begin to the end of a segment, by edge sense."""
+def quadrature_errors(wave, segment, bench, source):
+    """I edge times and signed I-to-Q errors in degrees over a segment's check span, by edge sense."""
     times = wave["time"]
-    i_times, i_senses = crossings(times, wave["i_p"] - wave["i_n"], 0.0, begin, segment.end, source)
-    q_times, q_senses = crossings(times, wave["q_p"] - wave["q_n"], 0.0, begin, segment.end, source)
+    i_times, i_senses = crossings(times, wave["i_p"] - wave["i_n"], 0.0, segment.check, segment.end, source)
+    q_times, q_senses = crossings(times, wave["q_p"] - wave["q_n"], 0.0, segment.check, segment.end, source)
     period = bench.output_period
 
     # Pair each I edge with the next Q edge of the same sense
@@ -215,8 +215,13 @@ def quadrature_errors(wave, segment, bench, begin, source):
         for i_time in i_times[i_senses == sense]:
             later = q_edges[q_edges > i_time]
             if later.size:
-                errors[sense].append((later[0] - i_time - period / 4) / period * 360.0)
+                errors[sense].append((i_time, (later[0] - i_time - period / 4) / period * 360.0))
     return errors
+
+
+def errors_from(errors, begin):
+    """The errors of the I edges from begin on, by edge sense."""
+    return {sense: [degrees for time, degrees in pairs if time >= begin] for sense, pairs in errors.items()}
 
 
 def worst(errors, sense):
@@ -257,8 +262,9 @@ def figures(folder):
             found = polarity(wave, segment, bench, source)
             if found is not None:
                 per_segment[f"polarity_{segment.index}"] = found
-        errors.append(quadrature_errors(wave, segment, bench, segment.steady, source))
-        start_errors.append(quadrature_errors(wave, segment, bench, segment.check, source))
+        found = quadrature_errors(wave, segment, bench, source)
+        errors.append(errors_from(found, segment.steady))
+        start_errors.append(errors_from(found, segment.check))
         swings += [swing_mvpp(wave["time"], wave[name], segment.check, segment.end, source) for name in OUTPUTS]
 
     # Require every segment to run
