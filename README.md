@@ -2,7 +2,7 @@
 
 fujphasesizer sizes current-mode-logic (CML) clock blocks on IHP SG13G2 at 1.2 V and carries them through layout and sign-off. Its block is a 5-bit CML phase interpolator. It takes the quadrature phases I, Ibar, Q and Qbar of a 2 GHz clock and returns one differential clock whose phase is set by a 5-bit code in 28 steps of 360/28 degrees. A CML divide-by-two makes I and Q from a 4 GHz master clock and is sized with it.
 
-The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing. Each slice keeps its cascode on at vcas and steers the current with a pair of NMOS switches whose gates swing rail to rail, and a small PMOS holds the source of the off pair near VDD, so that a code step settles within one period and draws almost no charge from vcas. A neutraliser on the adder outputs cancels the feedthrough of the unused clock through the off pairs. A bias generator fed by the 50 uA reference sets the tail, cascode and buffer biases, with a branch of its own for the buffer.
+The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 5-Bit Programmable Phase Interpolator" (Section III). Two passive quadrant selectors pick clk1 from I or Ibar and clk2 from Q or Qbar. A 3-bit weighted adder of seven unit slices then steers code/7 of its current into the clk1 pairs and the rest into the clk2 pairs, and a limiting output buffer restores the swing. Each slice keeps its cascode on at vcas and steers the current with a pair of NMOS switches whose gates swing rail to rail, and a small PMOS holds the source of the off pair near VDD, so that the adder's steering settles a code step within one period on held bias and draws almost no charge from vcas. The whole interpolator needs more than one period after a code step, because the clock lines recover from the step through the selectors. A neutraliser on the adder outputs cancels the feedthrough of the unused clock through the off pairs. A bias generator fed by the 50 uA reference sets the tail, cascode and buffer biases, with a branch of its own for the buffer.
 
 ## Ports
 
@@ -11,10 +11,12 @@ The interpolator follows the clock path of "Low-Jitter 57 GHz Clock Path with a 
 | i_p, i_n | input | I and Ibar, CML levels from VDD down to VDD - 0.3 V |
 | q_p, q_n | input | Q and Qbar, lagging I by 90 degrees |
 | sel0, sel1, sel2 | input | adder code, CMOS levels, sel2 the most significant bit |
-| sel3, sel4 | input | quadrant select, CMOS levels |
+| sel3, sel4 | input | quadrant select, CMOS levels, sel3 picking clk1 from I or Ibar and sel4 picking clk2 from Q or Qbar |
 | iref | input | bias reference current, 50 uA within 10 %, sourced from VDD into the pin, which sits at 0.22 to 0.43 V |
 | out_p, out_n | output | interpolated differential clock |
 | VDD, VSS | supply | 1.2 V and ground |
+
+Change sel3 or sel4 only in a step where the clock it selects carries no weight before and after. At each quadrant boundary two code words give the same position, and a step from one to the other does this. A code jump that switches the select of the clock that takes the weight can lose one output edge, because the adder moves the weight at once and the break-before-make driver makes the new selector path later. The phase then settles where the new code puts it.
 
 ## What is built
 
@@ -197,7 +199,7 @@ Case 1 runs one master period longer than the others, so the clock stops with I 
 | divider.swing_mvpp | least single-ended swing of the four outputs at the interpolator's pins |
 | divider.supply_ma | mean supply current of the divider in case 3, reference included |
 
-The rows start and quadrature hold the first two at every corner, and mc_start and mc_quadrature on 30 mismatch samples at tt. The quadrature figure leaves out the first four master periods of the running check, because a release on the running clock can leave the master near balance for a few periods. divider.running judges that resolution.
+The rows start and quadrature hold the first two at every corner, and mc_start and mc_quadrature on 30 mismatch samples at tt. The quadrature figure leaves out the first four master periods of the running check, because a release on the running clock can leave the master near balance for a few periods. divider.running judges that resolution. The interpolator's input capacitance depends on which clock pairs carry current, and with mismatch mc_quadrature is missed on the schematic when the interpolator holds a code at the end of a quadrant, which this bench does not hold.
 
 ### Integration testbench
 

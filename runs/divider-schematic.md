@@ -98,7 +98,7 @@ Run N gives the divider's figures at the five corners.
 | ff_cold | 1 | 0.427 | 2.152 | 283.1 | 3.933 |
 | ff_hot | 1 | 0.380 | 0.904 | 267.2 | 4.230 |
 
-Every one of the 30 mismatch samples at tt runs. Their quadrature error lies from 0.55 to 3.52 degrees (sample 6). From the fourth period it reaches 14.84 degrees (sample 9), on the falling edge pair that follows the release on the running clock, and the later falling edges of that case read 2.7 to 3.1 degrees. The least swing of a sample is 256.4 mVpp. Every row of signoff/cml_divider.toml is met on the schematic, and each stays open until the divider is laid out.
+Every one of the 30 mismatch samples at tt runs. Their quadrature error lies from 0.55 to 3.52 degrees (sample 6). From the fourth period it reaches 14.84 degrees (sample 9), on the falling edge pair that follows the release on the running clock, and the later falling edges of that case read 2.7 to 3.1 degrees. The least swing of a sample is 256.4 mVpp. Every row of signoff/cml_divider.toml is met on the schematic with the interpolator held at code 4, and each stays open until the divider is laid out. With mismatch, mc_quadrature is missed on the schematic when the interpolator holds a code at the end of a quadrant, which the divider bench does not hold.
 
 Run P ran 30 samples at each of the other four corners. Every held state survived, and 119 of the 120 samples ran. Sample 13 at ss_hot missed the release on the running clock (design review, R49). The largest quadrature error was 3.16 degrees at ss_cold, 4.65 at ss_hot, 3.50 at ff_cold and 4.71 at ff_hot, and the least swing 239.7 mVpp at ff_hot.
 
